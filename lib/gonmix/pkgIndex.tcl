@@ -1,0 +1,2 @@
+package ifneeded gonmix::sizes 0.1 [list source [file join $dir sizes.tcl]]
+package ifneeded gonmix::netlist 0.1 [list source [file join $dir netlist.tcl]]

@@ -1,0 +1,181 @@
+package require Tcl 8.6
+package provide gonmix::sizes 0.1
+
+namespace eval ::gonmix::sizes {
+    namespace export read devices
+
+    variable transistors {q1 q2 q3 q4 q5 q6}
+    variable resistors {load degeneration rf_termination lo_termination}
+    variable replicas {lo_replica rf_replica}
+    variable mirror_keys {w l reference tail bias}
+
+    # Drawable limits of the kit (SG13G2 Process Specification, sections 2.8
+    # and 3.1) and the architecture's tail mirror length.
+    variable nx_range {1 10}
+    variable rppd_min 0.5
+    variable mos_w_min 0.3
+    variable mirror_l_min 1.0
+}
+
+proc ::gonmix::sizes::fail {path message} {
+    return -code error -errorcode {GONMIX SIZES} "$path: $message"
+}
+
+proc ::gonmix::sizes::number {path entry key value min} {
+    if {![string is double -strict $value]} {
+        fail $path "$entry $key is not a number: '$value'"
+    }
+    if {$value < $min} {
+        fail $path "$entry $key $value is below the drawable $min"
+    }
+    return $value
+}
+
+proc ::gonmix::sizes::count {path entry key value min {max ""}} {
+    if {![string is entier -strict $value]} {
+        fail $path "$entry $key is not a whole number: '$value'"
+    }
+    if {$value < $min || ($max ne "" && $value > $max)} {
+        fail $path "$entry $key $value is outside $min to $max"
+    }
+    return $value
+}
+
+proc ::gonmix::sizes::fields {path entry value keys} {
+    if {[catch {dict size $value}]} {
+        fail $path "$entry is not a list of key and value"
+    }
+    foreach key [dict keys $value] {
+        if {$key ni $keys} {
+            fail $path "$entry has an unknown key '$key'"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            fail $path "$entry has no $key"
+        }
+    }
+}
+
+# Read a sizes file into a checked dict. The file is evaluated in a safe
+# interpreter, so it can set variables but reach nothing else.
+proc ::gonmix::sizes::read {path} {
+    variable transistors
+    variable resistors
+    variable replicas
+    variable mirror_keys
+    variable nx_range
+    variable rppd_min
+    variable mos_w_min
+    variable mirror_l_min
+
+    if {![file readable $path]} {
+        fail $path "cannot read the sizes file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set safe [interp create -safe]
+    set status [catch {$safe eval $text} message]
+    if {!$status && ![$safe eval {info exists sizes}]} {
+        set status 1
+        set message "no variable sizes"
+    }
+    if {!$status} {
+        set sizes [$safe eval {set sizes}]
+    }
+    interp delete $safe
+    if {$status} {
+        fail $path "garbled: $message"
+    }
+    if {[catch {dict size $sizes}]} {
+        fail $path "sizes is not a list of key and value"
+    }
+
+    set known [concat $transistors $resistors $replicas mirror]
+    foreach entry [dict keys $sizes] {
+        if {$entry ni $known} {
+            fail $path "unknown entry '$entry'"
+        }
+    }
+    foreach entry $known {
+        if {![dict exists $sizes $entry]} {
+            fail $path "no entry for $entry"
+        }
+    }
+
+    foreach entry $transistors {
+        set value [dict get $sizes $entry]
+        fields $path $entry $value {nx}
+        count $path $entry nx [dict get $value nx] {*}$nx_range
+    }
+    foreach entry $resistors {
+        set value [dict get $sizes $entry]
+        fields $path $entry $value {w l}
+        foreach key {w l} {
+            number $path $entry $key [dict get $value $key] $rppd_min
+        }
+    }
+    foreach entry $replicas {
+        set value [dict get $sizes $entry]
+        fields $path $entry $value {units}
+        count $path $entry units [dict get $value units] 1
+    }
+    set value [dict get $sizes mirror]
+    fields $path mirror $value $mirror_keys
+    number $path mirror w [dict get $value w] $mos_w_min
+    number $path mirror l [dict get $value l] $mirror_l_min
+    foreach key {reference tail bias} {
+        count $path mirror $key [dict get $value $key] 1
+    }
+    return $sizes
+}
+
+# Instances of the core, in netlist order: name, device, nodes, parameters.
+# The layout script places the same list, so both views share one topology.
+proc ::gonmix::sizes::devices {sizes} {
+    set rows {}
+    set load [dict get $sizes load]
+
+    foreach {name collector base emitter} {
+        q1 c1 rfp e1   q2 c2 rfn e2
+        q3 ifp lop c1  q4 ifn lon c1  q5 ifn lop c2  q6 ifp lon c2
+    } {
+        set nx [dict get $sizes $name nx]
+        lappend rows [list $name npn13G2 [list $collector $base $emitter vss] [list Nx $nx]]
+    }
+
+    foreach {name role plus minus} {
+        rl1 load vdd ifp              rl2 load vdd ifn
+        re1 degeneration e1 tail      re2 degeneration e2 tail
+        rtp rf_termination rfp brf    rtn rf_termination rfn brf
+        rlp lo_termination lop blo    rln lo_termination lon blo
+    } {
+        set size [dict get $sizes $role]
+        lappend rows [list $name rppd [list $plus $minus vss] \
+            [list w [dict get $size w]u l [dict get $size l]u]]
+    }
+
+    foreach {chain top bottom} {lo_replica vdd blo rf_replica blo brf} {
+        set units [dict get $sizes $chain units]
+        set prefix [expr {$chain eq "lo_replica" ? "rlo" : "rrf"}]
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set plus [expr {$unit == 1 ? $top : "${prefix}_n[expr {$unit - 1}]"}]
+            set minus [expr {$unit == $units ? $bottom : "${prefix}_n$unit"}]
+            lappend rows [list $prefix$unit rppd [list $plus $minus vss] \
+                [list w [dict get $load w]u l [dict get $load l]u]]
+        }
+    }
+
+    set mirror [dict get $sizes mirror]
+    foreach {name drain fingers} [list \
+        mref ibias [dict get $mirror reference] \
+        mtail tail [dict get $mirror tail] \
+        mbias brf [dict get $mirror bias]] {
+        set width [expr {$fingers * [dict get $mirror w]}]
+        lappend rows [list $name sg13_hv_nmos [list $drain ibias vss vss] \
+            [list w ${width}u l [dict get $mirror l]u ng $fingers]]
+    }
+    return $rows
+}

@@ -1,0 +1,61 @@
+package require Tcl 8.6
+package require tcltest
+
+set tests_dir [file dirname [file normalize [info script]]]
+set root [file dirname $tests_dir]
+set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+
+# Listed misses
+# A failing case named in signoff/pending as gonmix:miss:NAME is still run and
+# counted as failed, but does not fail the run.
+set listed_misses {}
+set pending [file join $root signoff pending]
+if {[file readable $pending]} {
+    set channel [open $pending r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^gonmix:miss:(\S+)} $line -> name] && $name ne "*"} {
+            lappend listed_misses $name
+        }
+    }
+    close $channel
+}
+
+# Counts by test name
+set passed 0
+set failed_names {}
+rename ::tcltest::test ::tcltest::test_unnamed
+proc ::tcltest::test {name args} {
+    set passed_before $::tcltest::numTests(Passed)
+    set failed_before $::tcltest::numTests(Failed)
+    uplevel 1 [list ::tcltest::test_unnamed $name {*}$args]
+    incr ::passed [expr {$::tcltest::numTests(Passed) - $passed_before}]
+    if {$::tcltest::numTests(Failed) > $failed_before} {
+        lappend ::failed_names $name
+    }
+}
+
+tcltest::configure -testdir $tests_dir {*}$argv
+set file_errors {}
+foreach path [lsort [glob -nocomplain -directory $tests_dir *.test]] {
+    puts [file tail $path]
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        puts "test file error in [file tail $path]: $message"
+        lappend file_errors [file tail $path]
+    }
+}
+
+set failed [expr {[llength $failed_names] + [llength $file_errors]}]
+set unlisted $file_errors
+foreach name $failed_names {
+    if {$name in $listed_misses} {
+        puts "listed miss: $name"
+    } else {
+        lappend unlisted $name
+    }
+}
+if {$passed + $failed == 0} {
+    puts "no test ran"
+    lappend unlisted none
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0}]
