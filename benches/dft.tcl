@@ -1,0 +1,324 @@
+namespace eval ::gonmix::dft {
+    # Every bench simulates 50 ns and keeps the last 40 ns, a 25 MHz grid.
+    variable stop 50e-9
+    variable record 40e-9
+
+    # IF offsets of the conv comb, as in conv.spice; the first is frf - flo
+    variable comb_offsets {0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
+
+    variable tables {}
+}
+
+proc ::gonmix::dft::fail {message} {
+    return -code error -errorcode {GONMIX DFT} $message
+}
+
+# Reads a wrdata file written with wr_singlescale and wr_vecnames: a header
+# of column names, then one row of numbers per sample.
+proc ::gonmix::dft::read_waveform {path} {
+    if {![file readable $path]} {
+        fail "no waveform file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set columns {}
+    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $names] == 0} {
+            if {[lsearch -regexp $words $number] >= 0} {
+                fail "$path:$line_number: no header of column names"
+            }
+            set names $words
+            set columns [lrepeat [llength $names] {}]
+            continue
+        }
+        if {[llength $words] != [llength $names]} {
+            fail "$path:$line_number: [llength $words] fields where the header names [llength $names]"
+        }
+        set index 0
+        foreach word $words {
+            if {[string match -nocase *nan* $word]} {
+                fail "$path:$line_number: NaN in column [lindex $names $index]"
+            }
+            if {![regexp $number $word] || abs(double($word)) > 1e300} {
+                fail "$path:$line_number: '$word' is not a number"
+            }
+            lset columns $index end+1 [expr {double($word)}]
+            incr index
+        }
+    }
+    if {[llength $names] == 0} {
+        fail "$path: empty"
+    }
+
+    set waveform {}
+    foreach name $names column $columns {
+        dict set waveform $name $column
+    }
+    if {[lindex $names 0] ne "time"} {
+        fail "$path: the first column is [lindex $names 0], not time"
+    }
+    return $waveform
+}
+
+# Keeps the samples of [stop - record, stop) and checks that they are N
+# uniform samples of that record. The end point, where the file has it, is
+# dropped. The result holds N, dt and the kept columns other than time.
+proc ::gonmix::dft::window {waveform {record {}} {stop {}}} {
+    if {$record eq {}} {
+        set record $::gonmix::dft::record
+    }
+    if {$stop eq {}} {
+        set stop $::gonmix::dft::stop
+    }
+    set time [dict get $waveform time]
+    set count [llength $time]
+    if {$count < 2} {
+        fail "too few samples: $count"
+    }
+
+    # uniform steps
+    set first [lindex $time 0]
+    set last [lindex $time end]
+    set step [expr {($last - $first) / ($count - 1)}]
+    if {$step <= 0} {
+        fail "time does not advance"
+    }
+    set tolerance [expr {0.01 * $step}]
+    set index 0
+    foreach t $time {
+        if {abs($t - ($first + $index * $step)) > $tolerance} {
+            fail "samples not uniform: sample $index at $t s, [expr {$first + $index * $step}] s expected"
+        }
+        incr index
+    }
+
+    # the record on the grid
+    set start [expr {$stop - $record}]
+    set samples [expr {round($record / $step)}]
+    if {abs($record / $step - $samples) > 0.01} {
+        fail "the record of $record s is no whole number of $step s steps"
+    }
+    if {$first > $start + $tolerance} {
+        fail "the samples start at $first s, after the record's start at $start s"
+    }
+    if {$last < $stop - $step - $tolerance || $last > $stop + $tolerance} {
+        fail "the samples end at $last s, not at the record's end at $stop s"
+    }
+    set begin [expr {round(($start - $first) / $step)}]
+    set end [expr {$begin + $samples - 1}]
+
+    set kept [dict create samples $samples dt [expr {double($record) / $samples}]]
+    dict for {name column} $waveform {
+        if {$name ne "time"} {
+            dict set kept column $name [lrange $column $begin $end]
+        }
+    }
+    return $kept
+}
+
+proc ::gonmix::dft::column {kept name} {
+    if {![dict exists $kept column $name]} {
+        fail "no column $name in the waveform"
+    }
+    return [dict get $kept column $name]
+}
+
+proc ::gonmix::dft::table {samples} {
+    variable tables
+    if {![dict exists $tables $samples]} {
+        set cosines {}
+        set sines {}
+        set angle [expr {2 * acos(-1) / $samples}]
+        for {set n 0} {$n < $samples} {incr n} {
+            lappend cosines [expr {cos($angle * $n)}]
+            lappend sines [expr {sin($angle * $n)}]
+        }
+        dict set tables $samples [list $cosines $sines]
+    }
+    return [dict get $tables $samples]
+}
+
+# Peak amplitude of the real sine at frequency in the kept column name,
+# 2/N |sum x_n exp(-j 2 pi k n / N)| with k the frequency's bin.
+proc ::gonmix::dft::amplitude {kept name frequency} {
+    set values [column $kept $name]
+    set samples [dict get $kept samples]
+    set record [expr {$samples * [dict get $kept dt]}]
+    set exact [expr {$frequency * $record}]
+    set bin [expr {round($exact)}]
+    if {abs($exact - $bin) > 1e-6} {
+        fail "$frequency Hz is not on a bin of the $record s record"
+    }
+    if {$bin < 1} {
+        fail "$frequency Hz is no tone"
+    }
+    if {2 * $bin >= $samples} {
+        fail "too few samples for $frequency Hz: $samples over $record s"
+    }
+    if {[llength $values] != $samples} {
+        fail "column $name holds [llength $values] samples, not $samples"
+    }
+
+    # The angle index is kept as an integer, so the phase stays exact.
+    lassign [table $samples] cosines sines
+    set real 0.0
+    set imaginary 0.0
+    set index 0
+    foreach x $values {
+        set real [expr {$real + $x * [lindex $cosines $index]}]
+        set imaginary [expr {$imaginary - $x * [lindex $sines $index]}]
+        incr index $bin
+        if {$index >= $samples} {
+            incr index -$samples
+        }
+    }
+    return [expr {2.0 / $samples * hypot($real, $imaginary)}]
+}
+
+proc ::gonmix::dft::mean {kept name} {
+    set values [column $kept $name]
+    set sum 0.0
+    foreach x $values {
+        set sum [expr {$sum + $x}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc ::gonmix::dft::decibels {ratio} {
+    if {!($ratio > 0)} {
+        fail "no ratio to take the log of: $ratio"
+    }
+    return [expr {20 * log10($ratio)}]
+}
+
+# Figures
+
+proc ::gonmix::dft::gain_db {kept frf flo} {
+    set output [amplitude $kept vif [expr {$frf - $flo}]]
+    set input [amplitude $kept vrf $frf]
+    return [decibels [expr {$output / $input}]]
+}
+
+# The gain of each comb line over its own RF line, as {if_hz gain_db ...}
+proc ::gonmix::dft::comb_gains {kept frf flo} {
+    variable comb_offsets
+    set gains {}
+    foreach offset [list [expr {$frf - $flo}] {*}$comb_offsets] {
+        set output [amplitude $kept vif $offset]
+        set input [amplitude $kept vrf [expr {$flo + $offset}]]
+        lappend gains $offset [decibels [expr {$output / $input}]]
+    }
+    return $gains
+}
+
+# The first IF where the gain is 3 dB under that of the first line. Between
+# the two lines that straddle it, the drop in dB is taken as linear in f,
+# which for a single pole is nearer than linear in log f. Returns
+# {bandwidth_hz bound}, bound 1 when no line is 3 dB down.
+proc ::gonmix::dft::if_bandwidth {gains} {
+    if {[llength $gains] < 4} {
+        fail "too few comb lines for a bandwidth: [expr {[llength $gains] / 2}]"
+    }
+    set reference [lindex $gains 1]
+    set previous_frequency {}
+    set previous_drop {}
+    foreach {frequency gain} $gains {
+        set drop [expr {$reference - $gain}]
+        if {$drop >= 3} {
+            set fraction [expr {(3 - $previous_drop) / ($drop - $previous_drop)}]
+            return [list [expr {$previous_frequency + $fraction * ($frequency - $previous_frequency)}] 0]
+        }
+        set previous_frequency $frequency
+        set previous_drop $drop
+    }
+    return [list $previous_frequency 1]
+}
+
+proc ::gonmix::dft::lo_leak_dbm {kept flo rload} {
+    set peak [amplitude $kept vif $flo]
+    set watts [expr {$peak ** 2 / (2.0 * $rload)}]
+    if {!($watts > 0)} {
+        fail "no LO line to express in dBm"
+    }
+    return [expr {10 * log10($watts / 1e-3)}]
+}
+
+proc ::gonmix::dft::idd_ma {kept} {
+    return [expr {-1e3 * [mean $kept ivdd]}]
+}
+
+# Post script
+
+proc ::gonmix::dft::parameter {name} {
+    set variable SIGNOFF_[string toupper $name]
+    if {![info exists ::env($variable)]} {
+        fail "$variable is not set"
+    }
+    set value $::env($variable)
+    if {![string is double -strict $value]} {
+        fail "$variable is '$value', not a number"
+    }
+    return $value
+}
+
+proc ::gonmix::dft::report {name script} {
+    if {[catch {uplevel 1 $script} value]} {
+        puts stderr "dft: $name: $value"
+        return 0
+    }
+    puts [format "%s = %.6g" $name $value]
+    return 1
+}
+
+proc ::gonmix::dft::post {bench folder} {
+    switch -- $bench {
+        conv {
+            set kept [window [read_waveform [file join $folder conv.dat]]]
+            set frf [parameter frf]
+            set flo [parameter flo]
+            set passed [report gain_db {gain_db $kept $frf $flo}]
+            if {[catch {if_bandwidth [comb_gains $kept $frf $flo]} result]} {
+                puts stderr "dft: if_bw_ghz: $result"
+                return 0
+            }
+            lassign $result bandwidth bound
+            puts [format "if_bw_ghz = %.6g" [expr {$bandwidth / 1e9}]]
+            if {$bound} {
+                puts [format "note: if_bw_ghz is a lower bound, the gain at the top line (%g GHz) is still within 3 dB" [expr {$bandwidth / 1e9}]]
+            }
+            return $passed
+        }
+        idle {
+            set kept [window [read_waveform [file join $folder idle.dat]]]
+            set flo [parameter flo]
+            set rload [parameter rload_diff]
+            set passed [report idd_ma {idd_ma $kept}]
+            return [expr {[report lo_leak_dbm {lo_leak_dbm $kept $flo $rload}] && $passed}]
+        }
+        default {
+            fail "no bench $bench: conv or idle"
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "usage: tclsh benches/dft.tcl conv|idle, with SIGNOFF_DIR set to the run folder"
+        exit 2
+    }
+    if {[catch {::gonmix::dft::post [lindex $::argv 0] $::env(SIGNOFF_DIR)} passed]} {
+        puts stderr "dft: $passed"
+        exit 1
+    }
+    exit [expr {$passed ? 0 : 1}]
+}

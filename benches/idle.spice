@@ -1,0 +1,42 @@
+* idle: supply current and LO leakage of mixer_core
+
+.param alo = {0.5*sqrt(8*1e-3*pow(10, plo_dbm/10)*2*rsource)}
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd ibias 100u
+
+xdut vdd 0 rfp rfn lop lon ifp ifn ibias mixer_core
+
+* LO
+vlop slop 0 sin(0 {alo} {flo})
+vlon slon 0 sin(0 {-alo} {flo})
+rlop slop clop {rsource}
+rlon slon clon {rsource}
+clop clop lop 10p
+clon clon lon 10p
+
+* RF source terminated, no signal
+rrfp crfp 0 {rsource}
+rrfn crfn 0 {rsource}
+crfp crfp rfp 10p
+crfn crfn rfn 10p
+
+* IF load
+rload ifp ifn {rload_diff}
+cloadp ifp 0 {cload}
+cloadn ifn 0 {cload}
+
+.option method=gear
+
+* The sample grid is the 0.5 ps step of linearize from 10 ns to 50 ns, 80001
+* points with both ends; dft.tcl drops the end point, which leaves N = 80000.
+.control
+tran 0.5p 50n 10n 1p
+linearize v(ifp) v(ifn) vdd#branch
+let vif = v(ifp) - v(ifn)
+let ivdd = vdd#branch
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat vif ivdd
+.endc

@@ -1,0 +1,150 @@
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
+# Optional: -rd sizes=PATH -rd output=PATH
+
+import contextlib
+import io
+import json
+import os
+import subprocess
+import sys
+
+import pya
+
+root = os.getcwd()
+sizes_path = globals().get("sizes", "designs/mixer/sizes.tcl")
+output_path = globals().get("output", "build/layout/devices.gds")
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+
+pcell_names = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV"}
+
+
+def fail(message):
+    sys.stderr.write(f"devices.py: {message}\n")
+    sys.exit(1)
+
+
+# Instance rows from the sizes package
+listing = r"""
+package require gonmix::sizes
+foreach row [::gonmix::sizes::devices [::gonmix::sizes::read [lindex $argv 0]]] {
+    lassign $row name device nodes parameters
+    puts [join [list $name $device {*}$parameters] " "]
+}
+"""
+
+
+def read_rows():
+    environment = dict(os.environ, TCLLIBPATH=os.path.join(root, "lib"))
+    result = subprocess.run(["tclsh", "/dev/stdin", sizes_path], input=listing,
+                            capture_output=True, text=True, env=environment)
+    if result.returncode != 0:
+        fail(f"cannot read {sizes_path}: {result.stderr.strip()}")
+    rows = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        rows.append((fields[0], fields[1], dict(zip(fields[2::2], fields[3::2]))))
+    if not rows:
+        fail(f"{sizes_path} gives no devices")
+    return rows
+
+
+# Cell name shared with mixer_core.tcl
+def cell_name(device, parameters):
+    text = "_".join(key + value for key, value in parameters.items())
+    return f"{device}_{text}".replace(".", "p")
+
+
+def microns(value):
+    if not value.endswith("u"):
+        fail(f"size '{value}' is not in um")
+    return float(value[:-1])
+
+
+# Drawable range from the kit's own limits
+def check_range(name, device, parameters, limits):
+    def minimum(key):
+        return float(limits[key].rstrip("u"))
+
+    def below(what, value, least):
+        if value < least - 1e-9:
+            fail(f"{name}: {what} {value:g} um is below the drawable {least:g} um")
+
+    if device == "npn13G2":
+        nx = int(parameters["Nx"])
+        if not int(limits["npn13G2_minNX"]) <= nx <= int(limits["npn13G2_maxNX"]):
+            fail(f"{name}: Nx {nx} is outside the drawable {limits['npn13G2_minNX']} to {limits['npn13G2_maxNX']}")
+    elif device == "rppd":
+        below("w", microns(parameters["w"]), minimum("rppd_minW"))
+        below("l", microns(parameters["l"]), minimum("rppd_minL"))
+    elif device == "sg13_hv_nmos":
+        fingers = int(parameters["ng"])
+        finger = microns(parameters["w"]) / fingers
+        below("finger width", finger, minimum("nmosHV_minW"))
+        below("l", microns(parameters["l"]), minimum("nmosHV_minL"))
+        # Off the 10 nm grid the kit draws a finger with no contacts.
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            fail(f"{name}: finger width {finger:g} um is not a multiple of 10 nm")
+        if fingers > int(limits["nmosHV_maxNG"]):
+            fail(f"{name}: ng {fingers} is over the kit's {limits['nmosHV_maxNG']}")
+    else:
+        fail(f"{name}: no PCell for device {device}")
+
+
+# One static cell per distinct device
+def draw(layout, library, name, device, parameters):
+    values = {key: (int(value) if key in ("Nx", "ng") else value)
+              for key, value in parameters.items()}
+    # The kit's PCells clamp an illegal size with only a print, so any
+    # output at all while a PCell is drawn stops the build.
+    captured = io.StringIO()
+    with contextlib.redirect_stdout(captured), contextlib.redirect_stderr(captured):
+        variant = layout.create_cell(pcell_names[device], library, values)
+        if variant is not None:
+            layout.refresh()
+    message = captured.getvalue().strip()
+    if message:
+        fail(f"{name}: PCell {pcell_names[device]} {values} says: {message!r}")
+    if variant is None:
+        fail(f"{name}: library {library} has no PCell {pcell_names[device]}")
+    drawn = variant.pcell_parameters_by_name()
+    for key, value in values.items():
+        if str(drawn.get(key)) != str(value):
+            fail(f"{name}: PCell {pcell_names[device]} drew {key} {drawn.get(key)!r}, not {value!r}")
+    if variant.bbox().empty():
+        fail(f"{name}: PCell {pcell_names[device]} drew nothing")
+    cell = layout.create_cell(cell_name(device, parameters))
+    cell.copy_tree(variant)
+    return cell
+
+
+def main():
+    with open(os.path.join(kit, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")) as handle:
+        limits = json.load(handle)["techParams"]
+    if pya.Library.library_by_name("SG13_dev") is None:
+        fail("no library SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    drawn = {}
+    for name, device, parameters in read_rows():
+        check_range(name, device, parameters, limits)
+        cell = cell_name(device, parameters)
+        if cell not in drawn:
+            drawn[cell] = draw(layout, "SG13_dev", name, device, parameters)
+
+    # Drop the library proxies, keep only our static cells
+    keep = {cell.cell_index() for cell in drawn.values()}
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() not in keep and cell.is_top():
+            cell.prune_cell()
+
+    os.makedirs(os.path.dirname(output_path) or ".", exist_ok=True)
+    layout.write(output_path)
+    for cell in sorted(drawn):
+        box = drawn[cell].dbbox()
+        print(f"{cell}: {box.width():.2f} x {box.height():.2f} um")
+
+
+main()
