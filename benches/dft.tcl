@@ -6,6 +6,9 @@ namespace eval ::gonmix::dft {
     # IF offsets of the conv comb, as in conv.spice; the first is frf - flo
     variable comb_offsets {0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
 
+    # A decimal number as ngspice writes it, without nan, inf or hex
+    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+
     variable tables {}
 }
 
@@ -16,6 +19,7 @@ proc ::gonmix::dft::fail {message} {
 # Reads a wrdata file written with wr_singlescale and wr_vecnames: a header
 # of column names, then one row of numbers per sample.
 proc ::gonmix::dft::read_waveform {path} {
+    variable number
     if {![file readable $path]} {
         fail "no waveform file $path"
     }
@@ -25,7 +29,6 @@ proc ::gonmix::dft::read_waveform {path} {
 
     set names {}
     set columns {}
-    set number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -97,7 +100,7 @@ proc ::gonmix::dft::window {waveform {record {}} {stop {}}} {
     set index 0
     foreach t $time {
         if {abs($t - ($first + $index * $step)) > $tolerance} {
-            fail "samples not uniform: sample $index at $t s, [expr {$first + $index * $step}] s expected"
+            fail "samples not uniform: sample $index at [format %.9g $t] s, [format %.9g [expr {$first + $index * $step}]] s expected"
         }
         incr index
     }
@@ -106,15 +109,19 @@ proc ::gonmix::dft::window {waveform {record {}} {stop {}}} {
     set start [expr {$stop - $record}]
     set samples [expr {round($record / $step)}]
     if {abs($record / $step - $samples) > 0.01} {
-        fail "the record of $record s is no whole number of $step s steps"
+        fail "the record of [format %.9g $record] s is no whole number of [format %.9g $step] s steps"
     }
     if {$first > $start + $tolerance} {
-        fail "the samples start at $first s, after the record's start at $start s"
+        fail "the samples start at [format %.9g $first] s, after the record's start at [format %.9g $start] s"
     }
     if {$last < $stop - $step - $tolerance || $last > $stop + $tolerance} {
-        fail "the samples end at $last s, not at the record's end at $stop s"
+        fail "the samples end at [format %.9g $last] s, not at the record's end at [format %.9g $stop] s"
     }
-    set begin [expr {round(($start - $first) / $step)}]
+    set offset [expr {($start - $first) / $step}]
+    set begin [expr {round($offset)}]
+    if {abs($offset - $begin) > 0.01} {
+        fail "the record's start at [format %.9g $start] s falls between samples, which would keep one from before it"
+    }
     set end [expr {$begin + $samples - 1}]
 
     set kept [dict create samples $samples dt [expr {double($record) / $samples}]]
@@ -157,13 +164,13 @@ proc ::gonmix::dft::amplitude {kept name frequency} {
     set exact [expr {$frequency * $record}]
     set bin [expr {round($exact)}]
     if {abs($exact - $bin) > 1e-6} {
-        fail "$frequency Hz is not on a bin of the $record s record"
+        fail "[format %.9g $frequency] Hz is not on a bin of the [format %.9g $record] s record"
     }
     if {$bin < 1} {
-        fail "$frequency Hz is no tone"
+        fail "[format %.9g $frequency] Hz is no tone"
     }
     if {2 * $bin >= $samples} {
-        fail "too few samples for $frequency Hz: $samples over $record s"
+        fail "too few samples for [format %.9g $frequency] Hz: $samples over [format %.9g $record] s"
     }
     if {[llength $values] != $samples} {
         fail "column $name holds [llength $values] samples, not $samples"
@@ -183,6 +190,20 @@ proc ::gonmix::dft::amplitude {kept name frequency} {
         }
     }
     return [expr {2.0 / $samples * hypot($real, $imaginary)}]
+}
+
+# An input line must stand above the numerical floor of its column. A
+# missing RF line would otherwise read as a gain near 300 dB.
+proc ::gonmix::dft::input_line {kept name frequency} {
+    set amplitude [amplitude $kept $name $frequency]
+    set peak 0.0
+    foreach x [column $kept $name] {
+        set peak [expr {max($peak, abs($x))}]
+    }
+    if {!($amplitude > 1e-6 * $peak)} {
+        fail "no line at [format %.9g $frequency] Hz in $name: [format %.3g $amplitude] V against a peak of [format %.3g $peak] V"
+    }
+    return $amplitude
 }
 
 proc ::gonmix::dft::mean {kept name} {
@@ -205,7 +226,7 @@ proc ::gonmix::dft::decibels {ratio} {
 
 proc ::gonmix::dft::gain_db {kept frf flo} {
     set output [amplitude $kept vif [expr {$frf - $flo}]]
-    set input [amplitude $kept vrf $frf]
+    set input [input_line $kept vrf $frf]
     return [decibels [expr {$output / $input}]]
 }
 
@@ -215,7 +236,7 @@ proc ::gonmix::dft::comb_gains {kept frf flo} {
     set gains {}
     foreach offset [list [expr {$frf - $flo}] {*}$comb_offsets] {
         set output [amplitude $kept vif $offset]
-        set input [amplitude $kept vrf [expr {$flo + $offset}]]
+        set input [input_line $kept vrf [expr {$flo + $offset}]]
         lappend gains $offset [decibels [expr {$output / $input}]]
     }
     return $gains
@@ -245,6 +266,9 @@ proc ::gonmix::dft::if_bandwidth {gains} {
 }
 
 proc ::gonmix::dft::lo_leak_dbm {kept flo rload} {
+    if {!($rload > 0)} {
+        fail "the IF load of $rload ohm is not positive"
+    }
     set peak [amplitude $kept vif $flo]
     set watts [expr {$peak ** 2 / (2.0 * $rload)}]
     if {!($watts > 0)} {
@@ -253,19 +277,26 @@ proc ::gonmix::dft::lo_leak_dbm {kept flo rload} {
     return [expr {10 * log10($watts / 1e-3)}]
 }
 
+# ngspice gives a source that delivers current a negative branch current.
+# A mean of zero or above is a broken bench, not a small supply current.
 proc ::gonmix::dft::idd_ma {kept} {
-    return [expr {-1e3 * [mean $kept ivdd]}]
+    set mean [mean $kept ivdd]
+    if {!($mean < 0)} {
+        fail "the supply delivers no current: the mean of ivdd is $mean A"
+    }
+    return [expr {-1e3 * $mean}]
 }
 
 # Post script
 
 proc ::gonmix::dft::parameter {name} {
+    variable number
     set variable SIGNOFF_[string toupper $name]
     if {![info exists ::env($variable)]} {
         fail "$variable is not set"
     }
-    set value $::env($variable)
-    if {![string is double -strict $value]} {
+    set value [string trim $::env($variable)]
+    if {![regexp $number $value] || abs(double($value)) > 1e300} {
         fail "$variable is '$value', not a number"
     }
     return $value
