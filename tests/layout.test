@@ -5,15 +5,19 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Device cells of a sizes file, as the Makefile draws them
 proc draw_devices {sizes} {
-    set output [file join [temporaryDirectory] devices.gds]
-    file delete $output
+    close [file tempfile folder gonmix_layout]
+    file delete $folder
+    file mkdir $folder
+    set output [file join $folder devices.gds]
     set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     set status [catch {
         exec -ignorestderr env KLAYOUT_PATH=$klayout_path TCLLIBPATH=[file join $::root lib] \
             klayout -zz -r [file join $::root layout devices.py] \
             -rd sizes=$sizes -rd output=$output 2>@1
     } message]
-    return [list $status [file exists $output] $message]
+    set written [file exists $output]
+    file delete -force $folder
+    return [list $status $written $message]
 }
 
 test layout-devices-first-cut {the first cut's devices are drawn} -body {
