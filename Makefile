@@ -4,7 +4,7 @@ export PDK_ROOT PYTHON_EXE
 export PDK = ihp-sg13g2
 export TCLLIBPATH = $(CURDIR)/lib
 
-MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2magicrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: design build netlist layout test signoff check clean
 
@@ -21,7 +21,8 @@ netlist:
 # Layout
 layout: netlist
 	mkdir -p build/layout
-	$(PYTHON_EXE) layout/devices.py designs/mixer/sizes.tcl build/layout/devices.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py \
+		-rd sizes=designs/mixer/sizes.tcl -rd output=build/layout/devices.gds -rd table=build/layout/devices.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
 
 test:

@@ -1,6 +1,7 @@
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
-# Optional: -rd sizes=PATH -rd output=PATH
+# Optional: -rd sizes=PATH -rd output=PATH -rd table=PATH
+# The table is a Tcl file of the cells' pins, for layout/mixer_core.tcl.
 
 import contextlib
 import io
@@ -14,9 +15,15 @@ import pya
 root = os.getcwd()
 sizes_path = globals().get("sizes", "designs/mixer/sizes.tcl")
 output_path = globals().get("output", "build/layout/devices.gds")
+table_path = globals().get("table")
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 
 pcell_names = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV"}
+
+# A MOS wider than this is drawn as equal parts in parallel, one row each.
+widest_um = 50.0
+
+layers = {"activ": (1, 0), "poly": (5, 0), "metal1": (8, 0), "metal2": (10, 0), "text": (63, 0)}
 
 
 def fail(message):
@@ -118,6 +125,83 @@ def draw(layout, library, name, device, parameters):
     return cell
 
 
+# Equal parts of a wide MOS
+def parts(layout, library, name, device, parameters):
+    if device != "sg13_hv_nmos":
+        return [parameters]
+    fingers, width = int(parameters["ng"]), microns(parameters["w"])
+    finger = width / fingers
+
+    # Finger pitch and ends from small probes, so that no wide cell is drawn
+    def probe(count):
+        cell = layout.create_cell(pcell_names[device], library, dict(parameters, w=f"{finger * count:g}u", ng=count))
+        extent = cell.dbbox().width()
+        cell.delete()
+        return extent
+
+    one, two = probe(1), probe(2)
+    for count in range(1, fingers + 1):
+        if fingers % count == 0 and one + (two - one) * (fingers // count - 1) <= widest_um:
+            if count == 1:
+                return [parameters]
+            digits = len(parameters["w"][:-1].partition(".")[2])
+            return [dict(parameters, w=f"{width / count:.{digits}f}u", ng=str(fingers // count))] * count
+    fail(f"{name}: no part of {fingers} fingers fits in {widest_um:g} um")
+
+
+# Pin geometry for the Magic script
+def boxes(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(cell.layout().layer(*layers[layer])))
+    return [polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.merged().each()]
+
+
+def holding(cell, layer, text):
+    layout = cell.layout()
+    for shape in cell.shapes(layout.layer(*layers["text"])).each():
+        if shape.is_text() and shape.text_string == text:
+            point = shape.dtext.trans.disp
+            found = [box for box in boxes(cell, layer) if box.contains(pya.DPoint(point.x, point.y))]
+            if len(found) == 1:
+                return found[0]
+    fail(f"{cell.name}: no {layer} under the text {text}")
+
+
+def pins(cell, device):
+    if device == "npn13G2":
+        return {"collector": holding(cell, "metal1", "C"), "base": holding(cell, "metal1", "B"),
+                "emitter": holding(cell, "metal2", "E")}
+    if device == "rppd":
+        ends = sorted(boxes(cell, "metal1"), key=lambda box: box.bottom)
+        if len(ends) != 2:
+            fail(f"{cell.name}: a resistor with {len(ends)} metal ends")
+        return {"ends": ends}
+    return {"diffusions": sorted(boxes(cell, "metal1"), key=lambda box: box.left),
+            "gates": sorted(boxes(cell, "poly"), key=lambda box: box.left),
+            "active": max(boxes(cell, "activ"), key=lambda box: box.area())}
+
+
+def tcl(value):
+    if isinstance(value, pya.DBox):
+        return "{" + " ".join(f"{round(number, 4):.10g}" for number in (value.left, value.bottom, value.right, value.top)) + "}"
+    if isinstance(value, list):
+        return "{" + " ".join(tcl(each) for each in value) + "}"
+    return str(value)
+
+
+def write_table(path, drawn, instances):
+    lines = [f"# Written by layout/devices.py from {sizes_path}; pins in um, relative to each cell's origin.", "set devices {", "    cells {"]
+    for name, (cell, device) in sorted(drawn.items()):
+        entries = {"device": device, "bbox": cell.dbbox(), **pins(cell, device)}
+        lines.append(f"        {name} {{")
+        lines += [f"            {key} {tcl(value)}" for key, value in entries.items()]
+        lines.append("        }")
+    lines += ["    }", "    instances {"]
+    lines += [f"        {name} {{{' '.join(cells)}}}" for name, cells in instances]
+    lines += ["    }", "}"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def main():
     with open(os.path.join(kit, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")) as handle:
         limits = json.load(handle)["techParams"]
@@ -127,23 +211,29 @@ def main():
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
-    drawn = {}
+    drawn, instances = {}, []
     for name, device, parameters in read_rows():
         check_range(name, device, parameters, limits)
-        cell = cell_name(device, parameters)
-        if cell not in drawn:
-            drawn[cell] = draw(layout, "SG13_dev", name, device, parameters)
+        cells = []
+        for part in parts(layout, "SG13_dev", name, device, parameters):
+            cell = cell_name(device, part)
+            if cell not in drawn:
+                drawn[cell] = (draw(layout, "SG13_dev", name, device, part), device)
+            cells.append(cell)
+        instances.append((name, cells))
 
     # Drop the library proxies, keep only our static cells
-    keep = {cell.cell_index() for cell in drawn.values()}
+    keep = {cell.cell_index() for cell, _ in drawn.values()}
     for cell in list(layout.each_cell()):
         if cell.cell_index() not in keep and cell.is_top():
             cell.prune_cell()
 
     os.makedirs(os.path.dirname(output_path) or ".", exist_ok=True)
     layout.write(output_path)
+    if table_path:
+        write_table(table_path, drawn, instances)
     for cell in sorted(drawn):
-        box = drawn[cell].dbbox()
+        box = drawn[cell][0].dbbox()
         print(f"{cell}: {box.width():.2f} x {box.height():.2f} um")
 
 
