@@ -45,7 +45,9 @@ rload ifp ifn {rload_diff}
 cloadp ifp 0 {cload}
 cloadn ifn 0 {cload}
 
-.option method=gear
+* KLU cut the idle run on the extracted core at tt from 91 s to 57 s, with
+* the same figures to the last printed digit.
+.option method=gear klu
 
 * The sample grid is the 0.5 ps step of linearize from 10 ns to 50 ns, 80001
 * points with both ends; dft.tcl drops the end point, which leaves N = 80000.

@@ -1,8 +1,3 @@
-# Run from the project's root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
-# Optional: -rd sizes=PATH -rd output=PATH -rd table=PATH
-# The table is a Tcl file of the cells' pins, for layout/mixer_core.tcl.
-
 import contextlib
 import io
 import json
@@ -12,7 +7,7 @@ import sys
 
 import pya
 
-root = os.getcwd()
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sizes_path = globals().get("sizes", "designs/mixer/sizes.tcl")
 output_path = globals().get("output", "build/layout/devices.gds")
 table_path = globals().get("table")
