@@ -1,0 +1,242 @@
+mixer_core
+==========
+
+``mixer_core`` is the 24 GHz double-balanced Gilbert cell of the receive
+chain, a 3.3 V inductorless downconverter from a 100 ohm differential RF and
+LO to a 2 kohm differential IF load. This page gives the first cut, sized by
+hand in ``designs/mixer/sizes.tcl``, with its figures at each corner.
+
+Circuit
+-------
+
+An npn13G2 pair with resistive degeneration turns the RF voltage into a
+differential current, which an npn13G2 quad commutates into rppd loads. An
+sg13_hv_nmos mirror copies the 100 uA reference into the tail and into the
+bias chains. Both bases are biased from replicas of the load, chains of
+load-resistor units fed by a mirrored 50 uA, so the bias follows I x R_L
+over corners and the quad and pair keep their V_CE.
+
+.. list-table:: Devices of the first cut
+   :header-rows: 1
+
+   * - devices
+     - kind
+     - size
+   * - q1, q2 (RF pair)
+     - npn13G2
+     - Nx = 8
+   * - q3 to q6 (LO quad)
+     - npn13G2
+     - Nx = 4
+   * - rl1, rl2 (loads)
+     - rppd
+     - 1.0 um x 1.5 um, 455 ohm
+   * - re1, re2 (degeneration)
+     - rppd
+     - 8.0 um x 0.5 um, about 25 ohm
+   * - rtp, rtn, rlp, rln (RF and LO terminations)
+     - rppd
+     - 4.0 um x 0.5 um, 49.9 ohm
+   * - LO and RF bias replicas
+     - rppd
+     - 22 load units in series each
+   * - mref, mtail, mbias (mirror)
+     - sg13_hv_nmos
+     - L = 1 um, fingers of 5 um, 2 : 68 : 1
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - use
+   * - vdd, vss
+     - 3.3 V supply and ground
+   * - rfp, rfn
+     - RF input, 100 ohm differential, terminated on chip
+   * - lop, lon
+     - LO input, 100 ohm differential, terminated on chip
+   * - ifp, ifn
+     - IF output
+   * - ibias
+     - 100 uA reference current in
+
+Layout
+------
+
+``layout/devices.py`` draws each distinct device once from the kit's PCells,
+and ``layout/mixer_core.tcl`` places and wires them in Magic. The LO quad
+sits in the middle in the order q3 q4 q6 q5, so that ifp and ifn see the
+same wiring, with the RF pair below it and the loads above. Each HBT group
+has a closed ptap ring tied to vss. The LO termination and its bias chain
+are on the left, the RF termination and its chain on the right, and the
+mirror runs in two rows along the bottom, the tail drawn as two parts of 34
+fingers. The core is 93.45 um x 40.36 um, 3774 um2 against the 20000 um2 of
+the core_area row.
+
+The extracted wiring capacitance is matched between the two sides of each
+differential net to within 0.5 fF.
+
+.. list-table:: Extracted wiring capacitance
+   :header-rows: 1
+
+   * - nets
+     - first
+     - second
+   * - ifp, ifn
+     - 6.81 fF
+     - 6.81 fF
+   * - lop, lon
+     - 15.08 fF
+     - 14.80 fF
+   * - rfp, rfn
+     - 12.73 fF
+     - 12.23 fF
+   * - c1, c2
+     - 9.22 fF
+     - 9.13 fF
+
+Figures at each corner
+----------------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit
+``cb8e1d5`` under ``taskset -c 0,1``, which ran the whole ``signoff run
+signoff/mixer.toml`` on the extracted core (capacitance only, the default
+extraction). The verdict was SIGNOFF OPEN, with drc, lvs and pex passing and
+only the two rows of the compression bench open.
+
+.. list-table:: Extracted core, first cut
+   :header-rows: 1
+
+   * - corner
+     - gain_db
+     - if_bw_ghz
+     - idd_ma
+     - lo_leak_dbm
+   * - tt
+     - 12.40
+     - 2.74
+     - 3.589
+     - -90.0
+   * - tt_cold
+     - 13.07
+     - 2.75
+     - 3.592
+     - -90.9
+   * - tt_hot
+     - 11.45
+     - 2.69
+     - 3.586
+     - -88.8
+   * - slow_cold
+     - 12.99
+     - 2.54
+     - 3.484
+     - -88.4
+   * - slow_hot
+     - 11.30
+     - 2.50
+     - 3.443
+     - -87.2
+   * - fast_cold
+     - 13.23
+     - 3.00
+     - 3.683
+     - -90.4
+   * - fast_hot
+     - 11.49
+     - 2.93
+     - 3.670
+     - -90.9
+   * - limit
+     - at least 10
+     - at least 1
+     - at most 4
+     - at most -30
+
+Over 40 mismatch samples at tt, the LO leakage is -33.85 dBm as mean plus
+three sigma, against at most -30 dBm. Gain is the tight row, with 1.30 dB of
+margin at slow_hot. The schematic gives 11.33 dB there (``signoff sim
+signoff/mixer.toml conv --schematic``), so the capacitance-only extraction
+costs 0.03 dB at slow_hot and 0.05 dB at tt, and the IF bandwidth falls from
+2.92 to 2.74 GHz at tt. Input P1dB and the HBT V_CE come with the
+compression bench of the next issue.
+
+Hand checks
+-----------
+
+Each kind of figure is held once against a hand calculation at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand calculation
+     - hand
+     - extracted
+   * - gain_db
+     - (2/pi) x R_side / (R_E + r_e + r_E,model), with R_side = 455 ohm
+       parallel 1 kohm = 313 ohm, R_E = 25 ohm, r_e = V_T / 1.7 mA =
+       15.2 ohm, r_E,model = 3.6 ohm
+     - 13.2 dB
+     - 12.40 dB
+   * - if_bw_ghz
+     - 1 / (2 pi R_side C), with C = 150 fF of load, 13 fF of collector
+       junctions of two Nx = 4 quad devices at their bias, and 7 fF of
+       extracted wiring
+     - 2.98 GHz
+     - 2.74 GHz
+   * - idd_ma
+     - tail 3.4 mA, bias chains 0.05 mA, reference 0.1 mA
+     - 3.55 mA
+     - 3.589 mA
+   * - lo_leak_dbm
+     - none by hand; the DFT itself is held against a sine of known
+       amplitude in ``tests/dft.test``
+     -
+     - -90.0 dBm
+
+The gain reads 0.8 dB under the small-signal estimate, which leaves out the
+quad's finite switching time at 0 dBm of LO.
+
+Mismatch
+--------
+
+The LO leakage under mismatch comes almost wholly from the RF pair. An
+imbalance of the pair's DC currents is commutated to the LO frequency at the
+IF. We ran twelve mismatch samples of the schematic idle bench at tt (the
+first twelve seeds of ``signoff sim``), once with only the HBT mismatch on,
+then with it off in the quad and then off in the pair (``mm_ok=0``).
+
+.. list-table:: LO leakage over twelve samples, power mean
+   :header-rows: 1
+
+   * - mismatch in
+     - worst
+     - power mean
+   * - HBTs only
+     - -46.4 dBm
+     - -52.1 dBm
+   * - RF pair only
+     - -46.4 dBm
+     - -52.2 dBm
+   * - LO quad only
+     - -60.3 dBm
+     - -67.3 dBm
+   * - resistors only
+     - -65.8 dBm
+     - -73.4 dBm
+
+The kit draws the HBT mismatch as a 10 % spread of emitter area per
+instance, whatever its Nx. Splitting each pair transistor into common-centroid
+units in parallel would average it, as a larger emitter does in silicon, and
+is the first step if the leakage margin is needed.
+
+Wire resistance
+---------------
+
+Sign-off extracts capacitance only. We also extracted the core with wire
+resistance (``parasitics = "rc"`` in a copy of ``signoff/mixer.toml``) and
+ran the conv bench at slow_hot with ``signoff sim``. The gain fell from
+11.30 dB to 8.59 dB, under the 10 dB row. Shorting the two 9.49 ohm emitter
+wires alone gave back 1.1 dB. This is listed as a miss in
+``signoff/pending`` with its figure.
