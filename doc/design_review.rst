@@ -85,7 +85,12 @@ Findings of the design review
        wiring in series with the degeneration.
      - medium
      - For the first cut, signoff re-simulates every row on the extracted
-       core. The finalists' extraction belongs to the search.
+       core. The layout joins each RF emitter to its degeneration resistor
+       with a metal3 plate, and the two resistors' lower ends with a
+       metal2 and metal3 plate, with cuts along the whole resistor ends.
+       With wire resistance extracted as well, the slow_hot gain is
+       11.08 dB against 11.31 dB with capacitance alone. The finalists'
+       extraction belongs to the search.
      - The pex check and the spec rows in every ``signoff run``. The
        finalists' figures come with the design by simulation
        (``gonmix:sizing:search``).

@@ -22,6 +22,12 @@ set defaults [dict create \
     unit_rows 2 \
     chain_row_pitch 3.4 \
     space 0.6 \
+    wide_space 0.3 \
+    enclosure 0.05 \
+    tail_foot 0.5 \
+    load_foot 0.4 \
+    strap 1.0 \
+    bus 1.2 \
 ]
 
 # The floorplan as it grows: rows, tracks and rings that later steps reach.
@@ -74,6 +80,29 @@ proc via {x y from to} {
     for {set level $low} {$level < $high} {incr level} {
         square [lindex $cuts $level] $x $y [setting cut]
     }
+}
+
+# Cuts over a whole box, the metals around them. Magic's GDS output fills
+# the box with as many cuts as fit, and its extraction counts them all.
+proc via_area {x0 y0 x1 y1 from to} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    set low [lsearch $metals $from]
+    set high [lsearch $metals $to]
+    set inset [setting enclosure]
+    for {set level $low} {$level <= $high} {incr level} {
+        rect [lindex $metals $level] $x0 $y0 $x1 $y1
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        rect [lindex $cuts $level] [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    }
+}
+
+# Cuts across a wire of the given width at a point
+proc via_across {x y width from to} {
+    set half [expr {$width / 2}]
+    set wire [expr {[setting wire] / 2}]
+    via_area [expr {$x - $half}] [expr {$y - $wire}] [expr {$x + $half}] [expr {$y + $wire}] $from $to
 }
 
 proc port {name layer x y} {
@@ -227,7 +256,10 @@ proc diffusions {device drain} {
         } elseif {$drain eq "gate"} {
             rect metal1 $x0 [expr {$y1 - 0.05}] $x1 [expr {$y1 + 0.3}]
         } elseif {$drain eq "bus"} {
-            via [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] metal1 metal2
+            set x [expr {($x0 + $x1) / 2}]
+            set y [expr {($y0 + $y1) / 2}]
+            set half [expr {[setting bus] / 2}]
+            via_area [expr {$x - [setting wire] / 2}] [expr {$y - $half}] [expr {$x + [setting wire] / 2}] [expr {$y + $half}] metal1 metal2
         }
     }
 }
@@ -248,7 +280,7 @@ proc wire_mirror {} {
         set first [lindex [pin $part diffusions 1] 0]
         set last [lindex [pin $part diffusions end-1] 2]
         set y [centre_y [pin $part active]]
-        hwire metal2 [expr {$first - 0.05}] [expr {$last + 0.05}] $y
+        hwire metal2 [expr {$first - 0.05}] [expr {$last + 0.05}] $y [setting bus]
         lappend tail $y
     }
     dict set ::plan mirror tail $tail
@@ -296,7 +328,7 @@ proc base_tracks {names nets} {
         set x [centre_x $bar]
         set y [expr {$net eq [lindex $nets 0] ? $upper : $lower}]
         vwire metal1 $x $y [lindex $bar 3]
-        via $x $y metal1 metal2
+        via_across $x $y [setting strap] metal1 metal2
     }
     return [list $upper $lower]
 }
@@ -321,24 +353,47 @@ proc place_rf_pair {} {
 
 proc wire_rf_pair {} {
     dict set ::plan rf tracks [base_tracks {q1 q2} {rfp rfn}]
+    set ring [expr {[lindex [dict get $::plan rf ring] 1] - [setting tie_width] / 2}]
 
-    # Emitters down to the degeneration, which drops to the tail
+    # Each emitter on a metal3 plate straight down to its degeneration.
+    # The resistor's top end grows up to the ring for a second row of cuts.
     foreach transistor {q1 q2} resistor {re1 re2} {
-        set emitter [pin $transistor emitter]
-        set top [pin $resistor ends 1]
-        foreach x [spread [lindex $top 0] [lindex $top 2] 4] {
-            via $x [centre_y $emitter] metal2 metal3
-            via $x [centre_y $top] metal1 metal3
-            vwire metal3 $x [centre_y $top] [centre_y $emitter]
-        }
-        set bottom [pin $resistor ends 0]
-        lassign [dict get $::plan mirror tail] first second
-        foreach x [spread [lindex $bottom 0] [lindex $bottom 2] 2] {
-            via $x [centre_y $bottom] metal1 metal3
-            via $x $first metal2 metal3
-            via $x $second metal2 metal3
-            vwire metal3 $x $first [centre_y $bottom]
-        }
+        lassign [pin $transistor emitter] ex0 ey0 ex1 ey1
+        lassign [pin $resistor ends 1] tx0 ty0 tx1 ty1
+        set reach [expr {$ring - [setting wide_space]}]
+        rect metal1 $tx0 $ty0 $tx1 $reach
+        via_area $tx0 $ty0 $tx1 $reach metal1 metal3
+        via_area $ex0 $ey0 $ex1 $ey1 metal2 metal3
+        rect metal3 $tx0 $ty0 $tx1 $ey1
+    }
+
+    # Tail plate on metal2 and metal3 from one bottom end to the other,
+    # down over the upper tail bus. Only the stretch between the two ends
+    # carries the signal, so it is short and wide.
+    lassign [pin re1 ends 0] left low - high
+    lassign [pin re2 ends 0] - - right
+    set foot [expr {$low - [setting tail_foot]}]
+    foreach resistor {re1 re2} {
+        lassign [pin $resistor ends 0] x0 - x1
+        rect metal1 $x0 $foot $x1 $high
+        via_area $x0 $foot $x1 $high metal1 metal3
+    }
+    rect metal1 $left $foot $right $high
+    lassign [dict get $::plan mirror tail] first second
+    set bus [expr {$second - [setting bus] / 2}]
+    set top [expr {[lindex [bbox re1] 3] - [setting wide_space]}]
+    lassign [bbox re1] - - gap_start
+    lassign [bbox re2] gap_end
+    foreach layer {metal2 metal3} {
+        rect $layer $left $bus $right $high
+        rect $layer [expr {$gap_start + [setting wide_space]}] $high [expr {$gap_end - [setting wide_space]}] $top
+    }
+
+    # Down to the lower tail bus in metal3
+    foreach x [spread $left $right 4] {
+        vwire metal3 $x $first $bus [setting strap]
+        via_area [expr {$x - [setting strap] / 2}] [expr {$first - [setting bus] / 2}] \
+            [expr {$x + [setting strap] / 2}] [expr {$first + [setting bus] / 2}] metal2 metal3
     }
 }
 
@@ -380,9 +435,9 @@ proc wire_quad {} {
         set x [centre_x $bar]
         set y [expr {$net eq "ifp" ? $lower : $upper}]
         vwire metal1 $x [lindex $bar 1] $y
-        via $x $y metal1 metal2
+        via_across $x $y [setting strap] metal1 metal2
     }
-    set half [expr {[setting wire] / 2}]
+    set half [expr {[setting strap] / 2}]
     hwire metal2 [expr {[centre_x [pin q3 collector]] - $half}] [expr {[centre_x [pin q6 collector]] + $half}] $lower
     hwire metal2 [expr {[centre_x [pin q4 collector]] - $half}] [expr {[centre_x [pin q5 collector]] + $half}] $upper
     dict set ::plan quad outputs [list $lower $upper]
@@ -406,13 +461,16 @@ proc place_loads {} {
 proc wire_loads {} {
     set vdd [expr {[lindex [pin rl1 ends 1] 3] + 0.7}]
     foreach resistor {rl1 rl2} net {ifp ifn} y [dict get $::plan quad outputs] {
-        set bottom [pin $resistor ends 0]
-        set x [centre_x $bottom]
-        via $x $y metal2 metal3
-        via $x [centre_y $bottom] metal1 metal3
-        vwire metal3 $x $y [centre_y $bottom]
-        port $net metal3 $x [expr {([centre_y $bottom] + $y) / 2}]
-        vwire metal1 $x [lindex [pin $resistor ends 1] 1] $vdd
+        lassign [pin $resistor ends 0] x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set foot [expr {$y0 - [setting load_foot]}]
+        rect metal1 $x0 $foot $x1 $y1
+        via_area $x0 $foot $x1 $y1 metal1 metal3
+        via_across $x $y [expr {$x1 - $x0}] metal2 metal3
+        rect metal3 $x0 $y $x1 $y1
+        port $net metal3 $x [expr {($foot + $y) / 2}]
+        lassign [pin $resistor ends 1] x0 y0 x1
+        rect metal1 $x0 $y0 $x1 $vdd
     }
     dict set ::plan vdd $vdd
 }
@@ -494,7 +552,7 @@ proc wire_lo_side {} {
         set x [centre_x $top]
         hwire metal2 $x $right $y
         vwire metal2 $x [centre_y $top] $y
-        via $x [centre_y $top] metal1 metal2
+        via_area {*}$top metal1 metal2
         port $net metal2 $x $y
     }
     set far [pin rlp ends 0]
@@ -542,7 +600,7 @@ proc wire_rf_side {} {
         set x [centre_x $top]
         hwire metal2 $left $x $y
         vwire metal2 $x [centre_y $top] $y
-        via $x [centre_y $top] metal1 metal2
+        via_area {*}$top metal1 metal2
         port $net metal2 $x $y
     }
     set near [pin rtn ends 0]
