@@ -542,22 +542,30 @@ proc place_lo_side {} {
     dict set ::plan lo chain [place_chain rlo $x [dict get $::plan loads] right]
 }
 
+# A termination pair: each top end out to its track and port, the bottom
+# ends joined
+proc wire_terminations {resistors nets tracks edge} {
+    foreach resistor $resistors y $tracks net $nets {
+        set top [pin $resistor ends 1]
+        set x [centre_x $top]
+        hwire metal2 $x $edge $y
+        vwire metal2 $x [centre_y $top] $y
+        via_area {*}$top metal1 metal2
+        port $net metal2 $x $y
+    }
+    lassign [pin [lindex $resistors 0] ends 0] x0 y0 x1 y1
+    lassign [pin [lindex $resistors 1] ends 0] u0 - u1
+    rect metal1 [expr {min($x0, $u0)}] $y0 [expr {max($x1, $u1)}] $y1
+}
+
 proc wire_lo_side {} {
     lassign [dict get $::plan quad tracks] upper lower
     set right [lindex [dict get $::plan quad box] 2]
 
     # Terminations, lon on the lower track ending at the nearer one
-    foreach resistor {rlp rln} y [list $upper $lower] net {lop lon} {
-        set top [pin $resistor ends 1]
-        set x [centre_x $top]
-        hwire metal2 $x $right $y
-        vwire metal2 $x [centre_y $top] $y
-        via_area {*}$top metal1 metal2
-        port $net metal2 $x $y
-    }
+    wire_terminations {rlp rln} {lop lon} [list $upper $lower] $right
     set far [pin rlp ends 0]
     set near [pin rln ends 0]
-    rect metal1 [lindex $far 0] [lindex $far 1] [lindex $near 2] [lindex $near 3]
 
     # Chain from the supply down to blo
     set chain [dict get $::plan lo chain]
@@ -595,17 +603,8 @@ proc wire_rf_side {} {
     set left [lindex [dict get $::plan rf box] 0]
 
     # Terminations, rfn on the lower track ending at the nearer one
-    foreach resistor {rtp rtn} y [list $upper $lower] net {rfp rfn} {
-        set top [pin $resistor ends 1]
-        set x [centre_x $top]
-        hwire metal2 $left $x $y
-        vwire metal2 $x [centre_y $top] $y
-        via_area {*}$top metal1 metal2
-        port $net metal2 $x $y
-    }
+    wire_terminations {rtp rtn} {rfp rfn} [list $upper $lower] $left
     set near [pin rtn ends 0]
-    set far [pin rtp ends 0]
-    rect metal1 [lindex $near 0] [lindex $near 1] [lindex $far 2] [lindex $far 3]
 
     # Chain from blo down to brf
     set chain [dict get $::plan rf chain]
