@@ -85,13 +85,17 @@ Findings of the design review
        wiring in series with the degeneration.
      - medium
      - For the first cut, signoff re-simulates every row on the extracted
-       core. The layout joins each RF emitter to its degeneration resistor
-       with a metal3 plate, and the two resistors' lower ends with a
-       metal2 and metal3 plate, with cuts along the whole resistor ends.
-       With wire resistance extracted as well, the slow_hot gain is
-       11.08 dB against 11.31 dB with capacitance alone. The finalists'
-       extraction belongs to the search.
+       core. With wire resistance extracted as well, the first layout
+       read 8.59 dB at slow_hot, because single cuts put 9.5 ohm in each
+       emitter and 28.9 ohm across the tail. The layout now joins each RF
+       emitter to its degeneration resistor with a metal3 plate, and the
+       two resistors' lower ends with a metal2 and metal3 plate, with cuts
+       along the whole resistor ends, and reads 11.08 dB against 11.31 dB
+       with capacitance alone. The finalists' extraction belongs to the
+       search.
      - The pex check and the spec rows in every ``signoff run``. The
+       wire-resistance run is ``signoff sim`` of conv at slow_hot with
+       ``parasitics = "rc"`` in a copy of ``signoff/mixer.toml``. The
        finalists' figures come with the design by simulation
        (``gonmix:sizing:search``).
    * - R7

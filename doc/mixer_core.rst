@@ -73,27 +73,35 @@ mirror runs in two rows along the bottom, the tail drawn as two parts of 34
 fingers. The core is 93.45 um x 40.36 um, 3774 um2 against the 20000 um2 of
 the core_area row.
 
-The extracted wiring capacitance is matched between the two sides of each
-differential net to within 0.5 fF.
+Each RF emitter reaches its degeneration resistor over a metal3 plate as
+wide as the resistor, and a metal2 and metal3 plate joins the two resistors'
+lower ends, with cuts along the whole resistor ends. The tail therefore adds
+little to the differential degeneration (see Wire resistance below).
 
-.. list-table:: Extracted wiring capacitance
+The extracted capacitance of each differential net, coupling included, is
+matched between its two sides to within 0.4 fF.
+
+.. list-table:: Extracted capacitance on each net
    :header-rows: 1
 
    * - nets
      - first
      - second
    * - ifp, ifn
-     - 6.81 fF
-     - 6.81 fF
+     - 7.19 fF
+     - 7.20 fF
    * - lop, lon
-     - 15.08 fF
-     - 14.80 fF
+     - 15.34 fF
+     - 15.09 fF
    * - rfp, rfn
-     - 12.73 fF
-     - 12.23 fF
+     - 13.69 fF
+     - 13.33 fF
    * - c1, c2
-     - 9.22 fF
-     - 9.13 fF
+     - 9.40 fF
+     - 9.31 fF
+   * - e1, e2
+     - 10.29 fF
+     - 10.30 fF
 
 Figures at each corner
 ----------------------
@@ -234,9 +242,34 @@ is the first step if the leakage margin is needed.
 Wire resistance
 ---------------
 
-Sign-off extracts capacitance only. We also extracted the core with wire
+Sign-off extracts capacitance only. We also extract the core with wire
 resistance (``parasitics = "rc"`` in a copy of ``signoff/mixer.toml``) and
-ran the conv bench at slow_hot with ``signoff sim``. The gain fell from
-11.30 dB to 8.59 dB, under the 10 dB row. Shorting the two 9.49 ohm emitter
-wires alone gave back 1.1 dB. This is listed as a miss in
-``signoff/pending`` with its figure.
+run the conv bench at slow_hot with ``signoff sim``. The first layout read
+8.59 dB there. Magic counts about 9 ohm for each via cut, and single cuts
+had put 9.5 ohm in each emitter wire and 28.9 ohm across the tail between
+the two degeneration resistors, which adds straight to the differential
+degeneration. With the plates and full rows of cuts of the present layout
+the same run reads 11.08 dB, against 11.31 dB with capacitance alone.
+
+.. list-table:: Wire resistance of the signal nets
+   :header-rows: 1
+
+   * - net
+     - first layout
+     - present layout
+   * - e1, e2
+     - 9.49 ohm
+     - 2.55 ohm
+   * - tail, between the degeneration resistors
+     - 28.9 ohm
+     - 1.87 ohm
+   * - rfp, rfn, to the termination
+     - 10.8 ohm
+     - 2.6 ohm
+   * - ifp, ifn, to the load
+     - 23.5 ohm
+     - 14.2 ohm
+
+This extraction puts every npn13G2 pin on its net's root node, so base and
+collector wiring has no resistance in it. The c1 and c2 nets get none at
+all. Only slow_hot, the corner of least gain, was run with wire resistance.
