@@ -8,8 +8,8 @@ machine, with an empty HOME as CI has it.
 Timed run
 ---------
 
-The run below is ``.ci/run`` on a clean clone of commit ``cb8e1d5``. It ended
-with exit status 0 and SIGNOFF OPEN after 1950 s, 32.5 minutes.
+The run below is ``.ci/run`` on a clean clone of commit ``7710adb``. It ended
+with exit status 0 and SIGNOFF OPEN after 1939 s, 32.3 minutes.
 
 .. list-table:: Stages
    :header-rows: 1
@@ -19,22 +19,22 @@ with exit status 0 and SIGNOFF OPEN after 1950 s, 32.5 minutes.
      - seconds
    * - build
      - netlist writer, device cells in KLayout, layout in Magic
-     - 3
+     - 4
    * - tests
      - ``tclsh tests/all.tcl``, 102 cases
-     - 12
+     - 16
    * - signoff
      - ``signoff run signoff/mixer.toml``, of which the spec check took
-       1934 s, with drc (73 s), lvs and pex alongside it
-     - 1935
+       1919 s, with drc (70 s), lvs and pex alongside it
+     - 1919
    * - whole run
      -
-     - 1950
+     - 1939
 
 The spec stage is seven conv runs, seven idle runs and 40 mismatch samples of
-the idle bench. Each 50 ns transient of the extracted core took 67 to 69 s
+the idle bench. Each 50 ns transient of the extracted core took 62 to 72 s
 with the two cores both busy. The drc check shared the two cores with the
-first transients, so it reads 73 s here against 5 s alone.
+first transients, so it reads 70 s here against 5 s alone.
 
 Levers
 ------

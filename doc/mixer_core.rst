@@ -107,7 +107,7 @@ Figures at each corner
 ----------------------
 
 The figures below come from ``.ci/run`` on a clean clone of commit
-``cb8e1d5`` under ``taskset -c 0,1``, which ran the whole ``signoff run
+``7710adb`` under ``taskset -c 0,1``, which ran the whole ``signoff run
 signoff/mixer.toml`` on the extracted core (capacitance only, the default
 extraction). The verdict was SIGNOFF OPEN, with drc, lvs and pex passing and
 only the two rows of the compression bench open.
@@ -121,53 +121,53 @@ only the two rows of the compression bench open.
      - idd_ma
      - lo_leak_dbm
    * - tt
-     - 12.40
-     - 2.74
+     - 12.41
+     - 2.73
      - 3.589
-     - -90.0
+     - -90.5
    * - tt_cold
-     - 13.07
-     - 2.75
+     - 13.08
+     - 2.74
      - 3.592
-     - -90.9
+     - -91.7
    * - tt_hot
-     - 11.45
+     - 11.46
      - 2.69
      - 3.586
-     - -88.8
+     - -89.2
    * - slow_cold
-     - 12.99
-     - 2.54
+     - 13.00
+     - 2.53
      - 3.484
-     - -88.4
+     - -88.7
    * - slow_hot
-     - 11.30
-     - 2.50
+     - 11.31
+     - 2.49
      - 3.443
-     - -87.2
+     - -87.7
    * - fast_cold
      - 13.23
-     - 3.00
+     - 2.99
      - 3.683
-     - -90.4
+     - -92.6
    * - fast_hot
-     - 11.49
-     - 2.93
+     - 11.50
+     - 2.92
      - 3.670
-     - -90.9
+     - -91.3
    * - limit
      - at least 10
      - at least 1
      - at most 4
      - at most -30
 
-Over 40 mismatch samples at tt, the LO leakage is -33.85 dBm as mean plus
-three sigma, against at most -30 dBm. Gain is the tight row, with 1.30 dB of
-margin at slow_hot. The schematic gives 11.33 dB there (``signoff sim
-signoff/mixer.toml conv --schematic``), so the capacitance-only extraction
-costs 0.03 dB at slow_hot and 0.05 dB at tt, and the IF bandwidth falls from
-2.92 to 2.74 GHz at tt. Input P1dB and the HBT V_CE come with the
-compression bench of the next issue.
+Over 40 mismatch samples at tt, the LO leakage is -33.93 dBm as mean plus
+three sigma, against at most -30 dBm. Gain is the tight row, with 1.31 dB of
+margin at slow_hot. The schematic gives 11.33 dB there and 12.45 dB at tt
+(``signoff sim signoff/mixer.toml conv --schematic``), so the extraction
+costs 0.02 to 0.04 dB of gain, and the IF bandwidth falls from 2.92 to
+2.73 GHz at tt. Input P1dB and the HBT V_CE come with the compression bench
+of the next issue.
 
 Hand checks
 -----------
@@ -186,13 +186,13 @@ Each kind of figure is held once against a hand calculation at tt.
        parallel 1 kohm = 313 ohm, R_E = 25 ohm, r_e = V_T / 1.7 mA =
        15.2 ohm, r_E,model = 3.6 ohm
      - 13.2 dB
-     - 12.40 dB
+     - 12.41 dB
    * - if_bw_ghz
      - 1 / (2 pi R_side C), with C = 150 fF of load, 13 fF of collector
        junctions of two Nx = 4 quad devices at their bias, and 7 fF of
        extracted wiring
      - 2.98 GHz
-     - 2.74 GHz
+     - 2.73 GHz
    * - idd_ma
      - tail 3.4 mA, bias chains 0.05 mA, reference 0.1 mA
      - 3.55 mA
@@ -201,7 +201,7 @@ Each kind of figure is held once against a hand calculation at tt.
      - none by hand; the DFT itself is held against a sine of known
        amplitude in ``tests/dft.test``
      -
-     - -90.0 dBm
+     - -90.5 dBm
 
 The gain reads 0.8 dB under the small-signal estimate, which leaves out the
 quad's finite switching time at 0 dBm of LO.
