@@ -518,6 +518,37 @@ test dft-post-no-folder {without SIGNOFF_DIR the script prints its usage and fai
     run_post conv {} $conv_settings
 } -result {2 {} {{usage: tclsh benches/dft.tcl conv|idle, with SIGNOFF_DIR set to the run folder}}}
 
+# The comb is written twice, as sources in conv.spice and as offsets here
+proc deck_comb {path side} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach {- frequency} [regexp -all -inline -line "^vrf${side}\\d+ \\S+ \\S+ sin\\(0 \\S+ \\{(\\S+)\\}\\)" $text] {
+        lappend lines $frequency
+    }
+    return $lines
+}
+
+test dft-comb-matches-deck {conv.spice drives the comb that dft.tcl reads} -body {
+    set expected [list frf]
+    foreach offset $::gonmix::dft::comb_offsets {
+        lappend expected flo+[format %g $offset]
+    }
+    set found {}
+    foreach side {p n} {
+        set lines {}
+        foreach line [deck_comb [file join $root benches conv.spice] $side] {
+            if {[regexp {^flo\+([0-9.e]+)$} $line - offset]} {
+                set line flo+[format %g $offset]
+            }
+            lappend lines $line
+        }
+        lappend found [expr {$lines eq $expected}]
+    }
+    set found
+} -result {1 1}
+
 foreach folder $dft_scratch {
     file delete -force $folder
 }
