@@ -45,12 +45,10 @@ rload ifp ifn {rload_diff}
 cloadp ifp 0 {cload}
 cloadn ifn 0 {cload}
 
-* KLU cut the idle run on the extracted core at tt from 91 s to 57 s, with
-* the same figures to the last printed digit.
+* KLU, see CI budget, section Levers
 .option method=gear klu
 
-* The sample grid is the 0.5 ps step of linearize from 10 ns to 50 ns, 80001
-* points with both ends; dft.tcl drops the end point, which leaves N = 80000.
+* Record and sample grid as set in benches/dft.tcl
 .control
 tran 0.5p 50n 10n 1p
 linearize v(ifp) v(ifn) v(rfp) v(rfn)

@@ -1,13 +1,16 @@
 namespace eval ::gonmix::dft {
-    # Every bench simulates 50 ns and keeps the last 40 ns, a 25 MHz grid.
+    # Record of every bench
+    # The tran line of each deck repeats these three values, and dft.test
+    # holds them equal.
     variable stop 50e-9
     variable record 40e-9
+    variable step 0.5e-12
 
-    # IF offsets of the conv comb, as in conv.spice; the first is frf - flo
+    # IF offsets of the conv comb after its first line at frf - flo
     variable comb_offsets {0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
 
     # A decimal number as ngspice writes it, without nan, inf or hex
-    variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     variable tables {}
 }
@@ -16,8 +19,8 @@ proc ::gonmix::dft::fail {message} {
     return -code error -errorcode {GONMIX DFT} $message
 }
 
-# Reads a wrdata file written with wr_singlescale and wr_vecnames: a header
-# of column names, then one row of numbers per sample.
+# A wrdata file written with wr_singlescale and wr_vecnames holds a header
+# of column names and then one row of numbers per sample.
 proc ::gonmix::dft::read_waveform {path} {
     variable number
     if {![file readable $path]} {
@@ -87,6 +90,11 @@ proc ::gonmix::dft::window {waveform {record {}} {stop {}}} {
     set count [llength $time]
     if {$count < 2} {
         fail "too few samples: $count"
+    }
+    dict for {name column} $waveform {
+        if {[llength $column] != $count} {
+            fail "column $name holds [llength $column] samples where time holds $count"
+        }
     }
 
     # uniform steps
@@ -172,9 +180,6 @@ proc ::gonmix::dft::amplitude {kept name frequency} {
     if {2 * $bin >= $samples} {
         fail "too few samples for [format %.9g $frequency] Hz: $samples over [format %.9g $record] s"
     }
-    if {[llength $values] != $samples} {
-        fail "column $name holds [llength $values] samples, not $samples"
-    }
 
     # The angle index is kept as an integer, so the phase stays exact.
     lassign [table $samples] cosines sines
@@ -247,6 +252,9 @@ proc ::gonmix::dft::comb_gains {kept frf flo} {
 # which for a single pole is nearer than linear in log f. Returns
 # {bandwidth_hz bound}, bound 1 when no line is 3 dB down.
 proc ::gonmix::dft::if_bandwidth {gains} {
+    if {[llength $gains] % 2} {
+        fail "the comb gains are no list of IF and gain pairs: [llength $gains] values"
+    }
     if {[llength $gains] < 4} {
         fail "too few comb lines for a bandwidth: [expr {[llength $gains] / 2}]"
     }

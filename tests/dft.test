@@ -128,22 +128,33 @@ proc run_post {arguments folder settings} {
 set conv_settings {FRF 24.1e9 FLO 24e9 RLOAD_DIFF 2000}
 set idle_settings {FLO 24e9 RLOAD_DIFF 2000}
 
-# A conv record as the bench writes it, 10 ns to 50 ns, here at 5 ps
-# (N = 8000). Every IF line has gain 4 over its RF line, less a single pole.
-proc conv_folder {pole} {
+# The bench record as dft.tcl sets it, here on a 5 ps grid so that a case
+# runs fast, with the end point
+proc bench_waveform {columns} {
+    set first [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]
+    set count [expr {round($::gonmix::dft::record / 5e-12) + 1}]
+    return [waveform_of $first 5e-12 $count $columns]
+}
+
+# A conv record as the bench writes it. Every IF line has gain 4 over its
+# RF line, less a single pole. The RF line at the offset missing, if given,
+# is left out.
+proc conv_folder {pole {missing {}}} {
     set offsets {0.1e9 0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
     set vrf_lines {}
     set vif_lines {}
     set phase 0.3
     foreach offset $offsets {
-        lappend vrf_lines 4e-3 [expr {24e9 + $offset}] $phase
+        if {$missing eq {} || $offset != $missing} {
+            lappend vrf_lines 4e-3 [expr {24e9 + $offset}] $phase
+        }
         lappend vif_lines [expr {16e-3 / sqrt(1 + ($offset / $pole) ** 2)}] $offset [expr {$phase + 1.1}]
         set phase [expr {$phase + 0.7}]
     }
     # LO and RF feedthrough on their own bins
     lappend vif_lines 2e-3 24e9 0.2 1e-3 24.1e9 0.9
     set folder [scratch_folder]
-    write_dat [file join $folder conv.dat] [waveform_of 10e-9 5e-12 8001 [list vif [list -0.05 $vif_lines] vrf [list 0.0 $vrf_lines]]]
+    write_dat [file join $folder conv.dat] [bench_waveform [list vif [list -0.05 $vif_lines] vrf [list 0.0 $vrf_lines]]]
     return $folder
 }
 
@@ -210,8 +221,8 @@ test dft-amplitude-near-bin {a frequency 0.5e-6 of a bin off the grid is taken a
 
 # Window
 
-# R9: a start-up step, a burst on the tone and a decaying transient lie
-# before the kept window. One kept sample of the burst would move the figure
+# A start-up step, a burst on the tone and a decaying transient lie before
+# the kept window. One kept sample of the burst would move the figure
 # by up to about 0.5 %.
 test dft-window-drops-transient {a start-up transient before the window leaves the figure unchanged} -body {
     set waveform [waveform_of 0 0.5e-12 10001 {x {0.0 {0.25 10e9 0.4}}}]
@@ -280,6 +291,36 @@ test dft-window-refuses-one-sample {a single sample is refused} -body {
     ::gonmix::dft::window [dict create time {1e-9} x {0.5}] 4e-9 5e-9
 } -returnCodes error -result {too few samples: 1}
 
+# Time that does not advance
+test dft-window-refuses-repeated-time {two samples at the same time are refused} -body {
+    ::gonmix::dft::window [dict create time {5e-9 5e-9} x {0.5 0.5}] 4e-9 5e-9
+} -returnCodes error -result {time does not advance}
+
+test dft-window-refuses-falling-time {a record in falling time is refused} -body {
+    set waveform [waveform_of 1e-9 0.5e-12 8001 {x {0.0 {0.25 10e9 0.4}}}]
+    dict set waveform time [lreverse [dict get $waveform time]]
+    ::gonmix::dft::window $waveform 4e-9 5e-9
+} -returnCodes error -result {time does not advance}
+
+test dft-window-refuses-one-repeated-time {one sample at the time of the one before is refused} -body {
+    set waveform [waveform_of 1e-9 0.5e-12 8001 {x {0.0 {0.25 10e9 0.4}}}]
+    dict set waveform time [lreplace [dict get $waveform time] 4000 4000 [lindex [dict get $waveform time] 3999]]
+    ::gonmix::dft::window $waveform 4e-9 5e-9
+} -returnCodes error -match glob -result {samples not uniform: sample 4000 at *}
+
+# Column length
+foreach {name column figure} {
+    amplitude x {::gonmix::dft::amplitude $kept x 10e9}
+    mean ivdd {::gonmix::dft::idd_ma $kept}
+} {
+    test dft-window-refuses-short-column-$name "a column shorter than time is refused before the $name is taken" -body {
+        set waveform [waveform_of 1e-9 0.5e-12 8001 {x {0.0 {0.25 10e9 0.4}} ivdd {-3.5e-3 {}}}]
+        dict set waveform $column [lrange [dict get $waveform $column] 0 end-1000]
+        set kept [::gonmix::dft::window $waveform 4e-9 5e-9]
+        eval $figure
+    } -returnCodes error -result "column $column holds 7001 samples where time holds 8001"
+}
+
 # Waveform file
 
 test dft-read-rows {an ngspice file is read by column} -body {
@@ -299,11 +340,19 @@ foreach {name pattern} {
     infinite {*dft_infinite.dat:3: 'inf' is not a number}
     no_time {*dft_no_time.dat: the first column is vif, not time}
     empty {*dft_empty.dat: empty}
+    long_row {*dft_long_row.dat:3: 4 fields where the header names 3}
+    past_limit {*dft_past_limit.dat:3: '1.0000010000e+300' is not a number}
+    past_limit_negative {*dft_past_limit_negative.dat:3: '-1.0000010000e+300' is not a number}
+    hex {*dft_hex.dat:3: '0x1A' is not a number}
 } {
     test dft-read-refuses-$name "a waveform file with $name is refused" -body {
         ::gonmix::dft::read_waveform [dft_case $name]
     } -returnCodes error -match glob -result $pattern
 }
+
+test dft-read-at-limit {values of 1e300 and -1e300 are read} -body {
+    dict get [::gonmix::dft::read_waveform [dft_case at_limit]] vif
+} -result {-0.050770892552 1e+300 -1e+300}
 
 test dft-refuses-header-only {a file with a header and no samples is refused} -body {
     ::gonmix::dft::window [::gonmix::dft::read_waveform [dft_case header_only]]
@@ -320,7 +369,7 @@ foreach {name ratio decibels} {output-larger 2.0 6.020599913 output-smaller 0.5 
     } -match near -result [list $decibels 1e-4]
 }
 
-# Issue 7, case 3 in part: 24.1 GHz makes 96.4 periods in 4 ns.
+# 24.1 GHz makes 96.4 periods in 4 ns.
 test dft-gain-refuses-off-grid {an RF that makes no whole number of periods in the record is refused} -body {
     set kept [short_kept {vif {0.0 {6e-3 100e6 0.2}} vrf {0.0 {3e-3 24.1e9 1.3}}}]
     ::gonmix::dft::gain_db $kept 24.1e9 24e9
@@ -341,6 +390,16 @@ foreach {name line result} {
             vrf [list 0.0 [list 1.0 25e9 0.0 $line 24.25e9 1.3]]]]
         list [::gonmix::dft::gain_db $kept 24.25e9 24e9]
     } -returnCodes [lindex $result 0] -match [expr {[lindex $result 0] ? "exact" : "near"}] -result [lindex $result 1]
+}
+
+# The column's negative peak of 1 V is larger than its positive one of
+# 0.4 V, or the other way round.
+foreach {name dc} {negative-peak -0.3 positive-peak 0.3} {
+    test dft-gain-refuses-input-under-floor-$name "an RF line 0.5e-6 of the column's larger peak, the $name" -body {
+        set kept [short_kept [list vif {0.0 {0.25e-6 250e6 0.2}} \
+            vrf [list $dc {0.7 25e9 0.0 0.5e-6 24.25e9 1.3}]]]
+        ::gonmix::dft::gain_db $kept 24.25e9 24e9
+    } -returnCodes error -result {no line at 2.425e+10 Hz in vrf: 5e-07 V against a peak of 1 V}
 }
 
 test dft-gain-no-output {an IF with no line reads as a gain far under any limit} -body {
@@ -398,6 +457,47 @@ test dft-bandwidth-beyond-top {a top line 2.99 dB down gives the top line as a l
 test dft-bandwidth-refuses-one-line {a comb of one line is refused} -body {
     ::gonmix::dft::if_bandwidth {0.1e9 12.0}
 } -returnCodes error -result {too few comb lines for a bandwidth: 1}
+
+foreach {name gains result} {
+    two-lines-down {0.1e9 12.0 8e9 8.0} {6.025e9 1e-9 0 0}
+    two-lines-within {0.1e9 12.0 8e9 10.0} {8e9 1e-9 1 0}
+} {
+    test dft-bandwidth-$name "a comb of two lines, $gains" -body {
+        ::gonmix::dft::if_bandwidth $gains
+    } -match near -result $result
+}
+
+foreach gains {{0.1e9 12.0 0.5e9} {0.1e9 12.0 0.5e9 11.0 1e9}} {
+    test dft-bandwidth-refuses-odd-[llength $gains] "a list of [llength $gains] values is refused" -body {
+        ::gonmix::dft::if_bandwidth $gains
+    } -returnCodes error -result "the comb gains are no list of IF and gain pairs: [llength $gains] values"
+}
+
+# Comb gains on the short record, an IF of 0.25 GHz and the conv comb above
+# it. Each IF line is the gain times its RF line, and the RF line at the
+# offset missing, if given, is left out.
+proc comb_kept {gains {missing {}}} {
+    set vrf_lines {}
+    set vif_lines {}
+    set phase 0.3
+    foreach offset [list 0.25e9 {*}$::gonmix::dft::comb_offsets] gain $gains {
+        if {$missing eq {} || $offset != $missing} {
+            lappend vrf_lines 3e-3 [expr {24e9 + $offset}] $phase
+        }
+        lappend vif_lines [expr {3e-3 * $gain}] $offset [expr {$phase + 0.9}]
+        set phase [expr {$phase + 0.7}]
+    }
+    return [short_kept [list vif [list 0.01 $vif_lines] vrf [list 0.0 $vrf_lines]]]
+}
+
+test dft-comb-gains {each comb line is read against its own RF line} -body {
+    ::gonmix::dft::comb_gains [comb_kept {4.0 3.5 3.0 2.5 2.0 1.5 1.25 0.5}] 24.25e9 24e9
+} -match near -result {0.25e9 0 12.04119983 1e-6 0.5e9 0 10.88136089 1e-6 1e9 0 9.542425094 1e-6
+    2e9 0 7.958800173 1e-6 3e9 0 6.020599913 1e-6 4e9 0 3.521825181 1e-6 6e9 0 1.938200260 1e-6 8e9 0 -6.020599913 1e-6}
+
+test dft-comb-refuses-missing-input {a comb line whose RF tone is missing is refused} -body {
+    ::gonmix::dft::comb_gains [comb_kept {4.0 3.5 3.0 2.5 2.0 1.5 1.25 0.5} 4e9] 24.25e9 24e9
+} -returnCodes error -match glob -result {no line at 2.8e+10 Hz in vrf: * V against a peak of * V}
 
 # Supply current and LO leakage
 
@@ -458,11 +558,14 @@ test dft-post-conv-bound {a bandwidth past the top line prints the top line and 
     run_post conv [conv_folder 20e9] $conv_settings
 } -result {0 {{gain_db = 12.0411} {if_bw_ghz = 8} {note: if_bw_ghz is a lower bound, the gain at the top line (8 GHz) is still within 3 dB}} {}}
 
-# The one case at full size, 0 to 50 ns at 0.5 ps, so the 40 ns window keeps
-# N = 80000 samples. The supply is off for 2 ns, then has an inrush current
-# and a start-up burst on the IF that end before 10 ns.
+# The one case at full size, the bench run from t = 0 on the grid of its
+# tran line. The supply is off for 2 ns, then has an inrush current and a
+# start-up burst on the IF that die out before the record's start.
 test dft-post-idle-full {idle on a full record with a start-up prints the hand figures} -body {
-    set waveform [waveform_of 0 0.5e-12 100001 {vif {1e-12 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {0.2e-3 48e9 0.1}}}]
+    set step $::gonmix::dft::step
+    set start [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]
+    set count [expr {round($::gonmix::dft::stop / $step) + 1}]
+    set waveform [waveform_of 0 $step $count {vif {1e-12 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {0.2e-3 48e9 0.1}}}]
     set vif {}
     set ivdd {}
     foreach t [dict get $waveform time] x [dict get $waveform vif] i [dict get $waveform ivdd] {
@@ -471,7 +574,7 @@ test dft-post-idle-full {idle on a full record with a start-up prints the hand f
         } else {
             set i [expr {$i - 20e-3 * exp(-($t - 2e-9) / 0.3e-9)}]
         }
-        if {$t < 10e-9 - 0.25e-12} {
+        if {$t < $start - 0.5 * $step} {
             set x [expr {$x + 0.05 * sin(2 * $pi * 24e9 * $t)}]
         }
         lappend vif $x
@@ -495,9 +598,27 @@ test dft-post-missing-variable {conv without SIGNOFF_FLO fails} -body {
 foreach {name value} {word 2k nan nan infinite inf} {
     test dft-post-not-number-$name "SIGNOFF_RLOAD_DIFF of $value fails" -body {
         set folder [scratch_folder]
-        write_dat [file join $folder idle.dat] [waveform_of 10e-9 5e-12 8001 {vif {0.0 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {}}}]
+        write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {}}}]
         run_post idle $folder [list FLO 24e9 RLOAD_DIFF $value]
     } -result [list 1 {} [list "dft: SIGNOFF_RLOAD_DIFF is '$value', not a number"]]
+}
+
+# Parameter limits
+proc rload_parameter {value} {
+    set ::env(SIGNOFF_RLOAD_DIFF) $value
+    set status [catch {::gonmix::dft::parameter rload_diff} result]
+    unset ::env(SIGNOFF_RLOAD_DIFF)
+    return -code $status $result
+}
+
+test dft-parameter-at-limit {a parameter of 1e300 or -1e300 is read} -body {
+    list [rload_parameter 1e300] [rload_parameter -1e300]
+} -result {1e300 -1e300}
+
+foreach {name value} {past-limit 1.000001e300 past-limit-negative -1.000001e300 hex 0x7D0 arabic-indic-digits \u0662\u0660\u0660\u0660} {
+    test dft-parameter-refuses-$name "a parameter of $value is refused" -body {
+        rload_parameter $value
+    } -returnCodes error -result "SIGNOFF_RLOAD_DIFF is '$value', not a number"
 }
 
 test dft-post-off-grid {conv with an RF off the record's grid prints no figure and fails} -body {
@@ -506,9 +627,35 @@ test dft-post-off-grid {conv with an RF off the record's grid prints no figure a
 
 test dft-post-missing-column {idle without ivdd prints the LO leakage and fails} -body {
     set folder [scratch_folder]
-    write_dat [file join $folder idle.dat] [waveform_of 10e-9 5e-12 8001 {vif {0.0 {1e-3 24e9 0.4}}}]
+    write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {1e-3 24e9 0.4}}}]
     run_post idle $folder $idle_settings
 } -result {1 {{lo_leak_dbm = -66.0206}} {{dft: idd_ma: no column ivdd in the waveform}}}
+
+# Each figure on its own
+test dft-post-idle-no-leak {idle with an IF of exact zeros prints the supply current and fails} -body {
+    set folder [scratch_folder]
+    write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {}} ivdd {-3.5e-3 {}}}]
+    run_post idle $folder $idle_settings
+} -result {1 {{idd_ma = 3.5}} {{dft: lo_leak_dbm: no LO line to express in dBm}}}
+
+test dft-post-conv-no-top-input {conv without the RF line at 8 GHz over the LO prints the gain and fails} -body {
+    run_post conv [conv_folder 2.5e9 8e9] $conv_settings
+} -match glob -result {1 {{gain_db = 12.0343}} {{dft: if_bw_ghz: no line at 3.2e+10 Hz in vrf: * V against a peak of * V}}}
+
+# The bandwidth is taken against the gain line, so it fails with it.
+test dft-post-conv-no-rf-input {conv without the RF line at frf fails on both figures} -body {
+    run_post conv [conv_folder 2.5e9 0.1e9] $conv_settings
+} -match glob -result {1 {} {{dft: gain_db: no line at 2.41e+10 Hz in vrf: * V against a peak of * V} {dft: if_bw_ghz: no line at 2.41e+10 Hz in vrf: * V against a peak of * V}}}
+
+# The LO of the sizing path, with the other LO on the next bin
+foreach {flo other} {24.1e9 24.125e9 24.125e9 24.1e9} {
+    test dft-post-idle-lo-$flo "idle on the bench record with the LO at $flo Hz prints the hand figures" -body {
+        set folder [scratch_folder]
+        write_dat [file join $folder idle.dat] [bench_waveform \
+            [list vif [list 0.02 [list 1e-3 $flo 0.4 3e-3 $other 1.1]] ivdd [list -3.5e-3 [list 0.2e-3 [expr {2 * $flo}] 0.1]]]]
+        run_post idle $folder [list FLO $flo RLOAD_DIFF 2000]
+    } -result {0 {{idd_ma = 3.5} {lo_leak_dbm = -66.0206}} {}}
+}
 
 test dft-post-unknown-bench {an unknown bench fails} -body {
     run_post compression [scratch_folder] $conv_settings
@@ -548,6 +695,40 @@ test dft-comb-matches-deck {conv.spice drives the comb that dft.tcl reads} -body
     }
     set found
 } -result {1 1}
+
+# The record is written twice, in the decks' tran lines and in dft.tcl
+proc spice_number {word} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $word - mantissa suffix]} {
+        error "'$word' is no number that we read"
+    }
+    set scales {{} 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}
+
+proc deck_tran {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [regexp -all -inline -line {^tran\s.*$} $text]
+    if {[llength $lines] != 1} {
+        error "$path holds [llength $lines] tran lines"
+    }
+    lassign [regexp -all -inline {\S+} [lindex $lines 0]] - step stop start
+    return [list [spice_number $step] [spice_number $stop] [spice_number $start]]
+}
+
+test dft-record-matches-decks {the tran line of each deck runs the record that dft.tcl keeps} -body {
+    set record [list $::gonmix::dft::step $::gonmix::dft::stop [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]]
+    set found {}
+    foreach deck {conv idle} {
+        foreach value [deck_tran [file join $root benches $deck.spice]] expected $record name {step stop start} {
+            if {abs($value - $expected) > 1e-9 * abs($expected)} {
+                lappend found "$deck $name [format %g $value], not [format %g $expected]"
+            }
+        }
+    }
+    set found
+} -result {}
 
 foreach folder $dft_scratch {
     file delete -force $folder
