@@ -5,25 +5,27 @@ export PDK = ihp-sg13g2
 export TCLLIBPATH = $(CURDIR)/lib
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: design build netlist layout test signoff check clean
+.PHONY: design build view test signoff check clean
 
 design: build
 
-build: netlist layout
+# Core
+# Both views are made in build/layout first. The netlist reaches cells/ only
+# once the layout has been drawn from the same sizes, so a size that either
+# step refuses leaves the committed netlist and the last layout as they were.
+build:
+	$(MAKE) --no-print-directory view SIZES=designs/mixer/sizes.tcl CELL=mixer_core FOLDER=build/layout
+	cp build/layout/mixer_core.spice cells/mixer_core.spice
 
-# Netlist
-# The netlist is rebuilt on every build, so a clean clone never trusts the
-# committed copy's timestamp.
-netlist:
-	tclsh lib/gonmix/netlist.tcl designs/mixer/sizes.tcl cells/mixer_core.spice
-
-# Layout
-layout: netlist
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py \
-		-rd sizes=designs/mixer/sizes.tcl -rd output=build/layout/devices.gds -rd table=build/layout/devices.tcl
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
+# One cell's netlist and layout from a sizes file
+view:
+	mkdir -p $(FOLDER)
+	tclsh lib/gonmix/netlist.tcl $(SIZES) $(FOLDER)/$(CELL).spice $(CELL)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py \
+		-rd sizes=$(SIZES) -rd output=$(FOLDER)/devices.gds -rd table=$(FOLDER)/devices.tcl
+	cd $(FOLDER) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
 
 test:
 	tclsh tests/all.tcl

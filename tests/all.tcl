@@ -34,9 +34,10 @@ proc ::tcltest::test {name args} {
     }
 }
 
+# Files, as -file and -notfile select them
 tcltest::configure -testdir $tests_dir {*}$argv
 set file_errors {}
-foreach path [lsort [glob -nocomplain -directory $tests_dir *.test]] {
+foreach path [lsort [tcltest::getMatchingFiles $tests_dir]] {
     puts [file tail $path]
     if {[catch {uplevel #0 [list source $path]} message]} {
         puts "test file error in [file tail $path]: $message"

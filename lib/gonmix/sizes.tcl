@@ -1,74 +1,18 @@
 package require Tcl 8.6
 package provide gonmix::sizes 0.1
+package require gonmix::drawable
 
 namespace eval ::gonmix::sizes {
     namespace export read devices
-
-    variable transistors {q1 q2 q3 q4 q5 q6}
-    variable resistors {load degeneration rf_termination lo_termination}
-    variable replicas {lo_replica rf_replica}
-    variable mirror_keys {w l reference tail bias}
-
-    # Drawable limits of the kit (SG13G2 Process Specification, sections 2.8
-    # and 3.1) and the architecture's tail mirror length.
-    variable nx_range {1 10}
-    variable rppd_min 0.5
-    variable mos_w_min 0.3
-    variable mirror_l_min 1.0
 }
 
 proc ::gonmix::sizes::fail {path message} {
     return -code error -errorcode {GONMIX SIZES} "$path: $message"
 }
 
-proc ::gonmix::sizes::number {path entry key value min} {
-    if {![string is double -strict $value]} {
-        fail $path "$entry $key is not a number: '$value'"
-    }
-    if {$value < $min} {
-        fail $path "$entry $key $value is below the drawable $min"
-    }
-    return $value
-}
-
-proc ::gonmix::sizes::count {path entry key value min {max ""}} {
-    if {![string is entier -strict $value]} {
-        fail $path "$entry $key is not a whole number: '$value'"
-    }
-    if {$value < $min || ($max ne "" && $value > $max)} {
-        fail $path "$entry $key $value is outside $min to $max"
-    }
-    return $value
-}
-
-proc ::gonmix::sizes::fields {path entry value keys} {
-    if {[catch {dict size $value}]} {
-        fail $path "$entry is not a list of key and value"
-    }
-    foreach key [dict keys $value] {
-        if {$key ni $keys} {
-            fail $path "$entry has an unknown key '$key'"
-        }
-    }
-    foreach key $keys {
-        if {![dict exists $value $key]} {
-            fail $path "$entry has no $key"
-        }
-    }
-}
-
 # Read a sizes file into a checked dict. The file is evaluated in a safe
 # interpreter, so it can set variables but reach nothing else.
 proc ::gonmix::sizes::read {path} {
-    variable transistors
-    variable resistors
-    variable replicas
-    variable mirror_keys
-    variable nx_range
-    variable rppd_min
-    variable mos_w_min
-    variable mirror_l_min
-
     if {![file readable $path]} {
         fail $path "cannot read the sizes file"
     }
@@ -93,10 +37,11 @@ proc ::gonmix::sizes::read {path} {
         fail $path "sizes is not a list of key and value"
     }
 
-    set known [concat $transistors $resistors $replicas mirror]
+    # Entries
+    set known [::gonmix::drawable::entries]
     foreach entry [dict keys $sizes] {
         if {$entry ni $known} {
-            fail $path "unknown entry '$entry'"
+            fail $path "unknown entry '$entry'; the entries are [join $known {, }]"
         }
     }
     foreach entry $known {
@@ -105,29 +50,27 @@ proc ::gonmix::sizes::read {path} {
         }
     }
 
-    foreach entry $transistors {
+    # Keys and values
+    foreach entry $known {
         set value [dict get $sizes $entry]
-        fields $path $entry $value {nx}
-        count $path $entry nx [dict get $value nx] {*}$nx_range
-    }
-    foreach entry $resistors {
-        set value [dict get $sizes $entry]
-        fields $path $entry $value {w l}
-        foreach key {w l} {
-            number $path $entry $key [dict get $value $key] $rppd_min
+        set keys [::gonmix::drawable::keys $entry]
+        if {[catch {dict size $value}]} {
+            fail $path "$entry is not a list of key and value"
         }
-    }
-    foreach entry $replicas {
-        set value [dict get $sizes $entry]
-        fields $path $entry $value {units}
-        count $path $entry units [dict get $value units] 1
-    }
-    set value [dict get $sizes mirror]
-    fields $path mirror $value $mirror_keys
-    number $path mirror w [dict get $value w] $mos_w_min
-    number $path mirror l [dict get $value l] $mirror_l_min
-    foreach key {reference tail bias} {
-        count $path mirror $key [dict get $value $key] 1
+        foreach key [dict keys $value] {
+            if {$key ni $keys} {
+                fail $path "$entry has an unknown key '$key'; its keys are [join $keys {, }]"
+            }
+        }
+        foreach key $keys {
+            if {![dict exists $value $key]} {
+                fail $path "$entry has no $key"
+            }
+            set reason [::gonmix::drawable::refusal $entry $key [dict get $value $key]]
+            if {$reason ne ""} {
+                fail $path $reason
+            }
+        }
     }
     return $sizes
 }

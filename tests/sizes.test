@@ -1,0 +1,65 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+package require gonmix::sizes
+
+proc case {name} {
+    return [file join $::root tests cases sizes_$name.tcl]
+}
+
+# Refused files
+foreach {name pattern} {
+    missing_q4 {*: no entry for q4}
+    garbled {*: garbled: *}
+    entry_not_list {*: degeneration is not a list of key and value}
+    not_number {*: load w is not a length in um: '1,0'}
+    nx_hex {*: q1 nx is not a whole number: '0x8'}
+    units_fraction {*: lo_replica units is not a whole number: '2.5'}
+    unknown_key {*: q1 has an unknown key 'mx'; its keys are nx}
+    load_no_length {*: load has no l}
+    rppd_short {*: degeneration l 0.49 um is below the drawable 0.5 to 2.0 um}
+    nx_eleven {*: q3 nx 11 is outside the drawable 1 to 10}
+    mirror_short {*: mirror l 0.99 um is below the drawable 1.0 to 4.0 um}
+    finger_under {*: mirror w 0.29 um is below the drawable 0.3 to 10.0 um}
+    finger_off_grid {*: mirror w 5.005 um is off the 10 nm grid}
+    replica_zero {*: lo_replica units 0 is outside the drawable 1 to 40}
+    replica_over {*: rf_replica units 41 is outside the drawable 1 to 40}
+} {
+    test sizes-refuses-$name "a sizes file with $name is refused" -body {
+        ::gonmix::sizes::read [case $name]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test sizes-unknown-entry {an unknown entry is refused with the valid entries} -body {
+    ::gonmix::sizes::read [case unknown]
+} -returnCodes error -result "[case unknown]: unknown entry 'q7'; the entries are\
+    q1, q2, q3, q4, q5, q6, load, degeneration, rf_termination, lo_termination,\
+    lo_replica, rf_replica, mirror"
+
+test sizes-missing-file {a missing sizes file is refused} -body {
+    ::gonmix::sizes::read [case no_such_case]
+} -returnCodes error -match glob -result {*: cannot read the sizes file}
+
+test sizes-error-code {a refusal carries the sizes error code} -body {
+    catch {::gonmix::sizes::read [case nx_eleven]} message options
+    dict get $options -errorcode
+} -result {GONMIX SIZES}
+
+# Accepted files
+test sizes-first-cut {the first cut is read as written} -body {
+    set sizes [::gonmix::sizes::read [file join $root designs mixer sizes.tcl]]
+    list [dict get $sizes q1] [dict get $sizes load] [dict get $sizes mirror]
+} -result {{nx 8} {w 1.0 l 1.5} {w 5.0 l 1.0 reference 2 tail 68 bias 1}}
+
+test sizes-finger-least {mirror fingers at the kit's least width are taken} -body {
+    dict get [::gonmix::sizes::read [case finger_least]] mirror w
+} -result 0.3
+
+test sizes-at-limits {sizes on the edge of the drawable range are taken} -body {
+    set sizes [::gonmix::sizes::read [case at_limits]]
+    list [dict get $sizes q5] [dict get $sizes q6] [dict get $sizes degeneration]
+} -result {{nx 10} {nx 1} {w 0.5 l 0.5}}
+
+cleanupTests
