@@ -1,6 +1,5 @@
 import contextlib
 import io
-import json
 import os
 import subprocess
 import sys
@@ -11,11 +10,10 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sizes_path = globals().get("sizes", "designs/mixer/sizes.tcl")
 output_path = globals().get("output", "build/layout/devices.gds")
 table_path = globals().get("table")
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 
 pcell_names = {"npn13G2": "npn13G2", "rppd": "rppd", "sg13_hv_nmos": "nmosHV"}
 
-# A MOS wider than this is drawn as equal parts in parallel, one row each.
+# A MOS wider than this is drawn as parts in parallel, one row each.
 widest_um = 50.0
 
 layers = {"activ": (1, 0), "poly": (5, 0), "metal1": (8, 0), "metal2": (10, 0), "text": (63, 0)}
@@ -29,7 +27,11 @@ def fail(message):
 # Instance rows from the sizes package
 listing = r"""
 package require gonmix::sizes
-foreach row [::gonmix::sizes::devices [::gonmix::sizes::read [lindex $argv 0]]] {
+if {[catch {::gonmix::sizes::devices [::gonmix::sizes::read [lindex $argv 0]]} rows]} {
+    puts stderr $rows
+    exit 1
+}
+foreach row $rows {
     lassign $row name device nodes parameters
     puts [join [list $name $device {*}$parameters] " "]
 }
@@ -63,36 +65,6 @@ def microns(value):
     return float(value[:-1])
 
 
-# Drawable range from the kit's own limits
-def check_range(name, device, parameters, limits):
-    def minimum(key):
-        return float(limits[key].rstrip("u"))
-
-    def below(what, value, least):
-        if value < least - 1e-9:
-            fail(f"{name}: {what} {value:g} um is below the drawable {least:g} um")
-
-    if device == "npn13G2":
-        nx = int(parameters["Nx"])
-        if not int(limits["npn13G2_minNX"]) <= nx <= int(limits["npn13G2_maxNX"]):
-            fail(f"{name}: Nx {nx} is outside the drawable {limits['npn13G2_minNX']} to {limits['npn13G2_maxNX']}")
-    elif device == "rppd":
-        below("w", microns(parameters["w"]), minimum("rppd_minW"))
-        below("l", microns(parameters["l"]), minimum("rppd_minL"))
-    elif device == "sg13_hv_nmos":
-        fingers = int(parameters["ng"])
-        finger = microns(parameters["w"]) / fingers
-        below("finger width", finger, minimum("nmosHV_minW"))
-        below("l", microns(parameters["l"]), minimum("nmosHV_minL"))
-        # Off the 10 nm grid the kit draws a finger with no contacts.
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            fail(f"{name}: finger width {finger:g} um is not a multiple of 10 nm")
-        if fingers > int(limits["nmosHV_maxNG"]):
-            fail(f"{name}: ng {fingers} is over the kit's {limits['nmosHV_maxNG']}")
-    else:
-        fail(f"{name}: no PCell for device {device}")
-
-
 # One static cell per distinct device
 def draw(layout, library, name, device, parameters):
     values = {key: (int(value) if key in ("Nx", "ng") else value)
@@ -111,16 +83,36 @@ def draw(layout, library, name, device, parameters):
         fail(f"{name}: library {library} has no PCell {pcell_names[device]}")
     drawn = variant.pcell_parameters_by_name()
     for key, value in values.items():
-        if str(drawn.get(key)) != str(value):
-            fail(f"{name}: PCell {pcell_names[device]} drew {key} {drawn.get(key)!r}, not {value!r}")
+        if key not in drawn:
+            fail(f"{name}: PCell {pcell_names[device]} has no parameter {key}")
+        if str(drawn[key]) != str(value):
+            fail(f"{name}: PCell {pcell_names[device]} drew {key} {drawn[key]!r}, not {value!r}")
     if variant.bbox().empty():
         fail(f"{name}: PCell {pcell_names[device]} drew nothing")
+    if device == "sg13_hv_nmos":
+        check_mos(name, variant, parameters)
     cell = layout.create_cell(cell_name(device, parameters))
     cell.copy_tree(variant)
     return cell
 
 
-# Equal parts of a wide MOS
+# The kit's nmosHV snaps gate length and finger width to its grid without a
+# word, so both are measured on the drawn cell.
+def check_mos(name, variant, parameters):
+    fingers = int(parameters["ng"])
+    gates = boxes(variant, "poly")
+    if len(gates) != fingers:
+        fail(f"{name}: PCell nmosHV drew {len(gates)} gates, not {fingers}")
+    asked = {"gate length": microns(parameters["l"]), "finger width": microns(parameters["w"]) / fingers}
+    drawn = {"gate length": [gate.width() for gate in gates],
+             "finger width": [max(boxes(variant, "activ"), key=lambda box: box.area()).height()]}
+    for what, values in drawn.items():
+        for value in values:
+            if abs(value - asked[what]) > 0.0005:
+                fail(f"{name}: PCell nmosHV drew a {what} of {value:g} um, not {asked[what]:g} um")
+
+
+# Parts of a wide MOS, the fewest that fit, larger parts first
 def parts(layout, library, name, device, parameters):
     if device != "sg13_hv_nmos":
         return [parameters]
@@ -135,13 +127,25 @@ def parts(layout, library, name, device, parameters):
         return extent
 
     one, two = probe(1), probe(2)
-    for count in range(1, fingers + 1):
-        if fingers % count == 0 and one + (two - one) * (fingers // count - 1) <= widest_um:
-            if count == 1:
-                return [parameters]
-            digits = len(parameters["w"][:-1].partition(".")[2])
-            return [dict(parameters, w=f"{width / count:.{digits}f}u", ng=str(fingers // count))] * count
-    fail(f"{name}: no part of {fingers} fingers fits in {widest_um:g} um")
+    if one > widest_um:
+        fail(f"{name}: one finger is {one:g} um wide, over the {widest_um:g} um of a row")
+    count = next(count for count in range(1, fingers + 1)
+                 if one + (two - one) * (-(-fingers // count) - 1) <= widest_um)
+    if count == 1:
+        return [parameters]
+    smaller, extra = divmod(fingers, count)
+    counts = [smaller + 1] * extra + [smaller] * (count - extra)
+
+    # Part widths keep the row's decimals, with more where a part needs them
+    digits = len(parameters["w"][:-1].partition(".")[2])
+    result = []
+    for part in counts:
+        value = finger * part
+        places = digits
+        while abs(float(f"{value:.{places}f}") - value) > 1e-9:
+            places += 1
+        result.append(dict(parameters, w=f"{value:.{places}f}u", ng=str(part)))
+    return result
 
 
 # Pin geometry for the Magic script
@@ -198,8 +202,6 @@ def write_table(path, drawn, instances):
 
 
 def main():
-    with open(os.path.join(kit, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")) as handle:
-        limits = json.load(handle)["techParams"]
     if pya.Library.library_by_name("SG13_dev") is None:
         fail("no library SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
 
@@ -208,7 +210,6 @@ def main():
     layout.dbu = 0.001
     drawn, instances = {}, []
     for name, device, parameters in read_rows():
-        check_range(name, device, parameters, limits)
         cells = []
         for part in parts(layout, "SG13_dev", name, device, parameters):
             cell = cell_name(device, part)
