@@ -63,9 +63,11 @@ Findings of the design review
        screening corners left out.
      - high
      - With the tracking bias the first cut's lowest schematic gain is
-       11.33 dB at slow_hot, and fast_hot gives 11.58 dB. The screening
-       corners tt, fast_hot, fast_cold and slow_hot with 0.3 dB of margin
-       belong to the search.
+       11.33 dB at slow_hot, and fast_hot gives 11.58 dB (``signoff sim
+       signoff/mixer.toml conv idle --schematic --samples 0`` on commit
+       ``b8b2f27``, in the mixer_core page, section Figures at each
+       corner). The screening corners tt, fast_hot, fast_cold and slow_hot
+       with 0.3 dB of margin belong to the search.
      - The conversion_gain row at seven corners in every ``signoff run``.
        The search test comes with the design by simulation
        (``gonmix:sizing:search``).
@@ -85,19 +87,18 @@ Findings of the design review
        wiring in series with the degeneration.
      - medium
      - For the first cut, signoff re-simulates every row on the extracted
-       core. With wire resistance extracted as well, the first layout
-       read 8.59 dB at slow_hot, because single cuts put 9.5 ohm in each
-       emitter and 28.9 ohm across the tail. The layout now joins each RF
-       emitter to its degeneration resistor with a metal3 plate, and the
-       two resistors' lower ends with a metal2 and metal3 plate, with cuts
-       along the whole resistor ends, and reads 11.08 dB against 11.31 dB
-       with capacitance alone. The finalists' extraction belongs to the
+       core. With wire resistance extracted as well, the single cuts of the
+       first layout put resistance in each emitter and across the tail.
+       The layout now joins each RF emitter to its degeneration resistor
+       with a metal3 plate, and the two resistors' lower ends with a metal2
+       and metal3 plate, with cuts along the whole resistor ends. The gain
+       and net resistances before and after are in the mixer_core page,
+       section Wire resistance. The finalists' extraction belongs to the
        search.
      - The pex check and the spec rows in every ``signoff run``. The
-       wire-resistance run is ``signoff sim`` of conv at slow_hot with
-       ``parasitics = "rc"`` in a copy of ``signoff/mixer.toml``. The
-       finalists' figures come with the design by simulation
-       (``gonmix:sizing:search``).
+       wire-resistance run is ``signoff sim doc/runs/mixer_rc.toml conv
+       --corner slow_hot``. The finalists' figures come with the design by
+       simulation (``gonmix:sizing:search``).
    * - R7
      - The locked ``mixer:*`` row never has to go, so a met row that is
        missed again only ends OPEN.
@@ -124,7 +125,9 @@ Findings of the design review
      - medium
      - The bias chains take mirrored shares of the reference (50 uA), and
        the sg13_hv_nmos mirror has L = 1 um. The schematic supply current
-       is 3.44 to 3.68 mA over the seven corners.
+       is 3.44 to 3.68 mA over the seven corners (``signoff sim
+       signoff/mixer.toml conv idle --schematic --samples 0`` on commit
+       ``b8b2f27``).
      - The supply_current row at seven corners. The crossing runs
        (``gonmix:crossings``).
    * - R11
@@ -158,9 +161,11 @@ Cases of the second review
        row: each crossing runs conv, idle and compression on the extracted
        core and judges every binding row that they print. One crossing run
        on the schematic (the slow_hot conv deck that ``signoff sim`` writes,
-       with ``res_bcs`` and 3.3 V in its header) gives 10.96 dB, and the
-       opposite one (fast_hot with ``res_wcs`` and 3.3 V) gives 11.96 dB,
-       so the first cut holds gain there by about 1 dB.
+       with ``res_bcs`` and 3.3 V) gives 10.96 dB, and the opposite one
+       (fast_hot with ``res_wcs`` and 3.3 V) gives 11.96 dB, so the first
+       cut holds gain there by about 1 dB. Both are ``bash
+       doc/runs/crossings.sh`` on commit ``b8b2f27``, which edits the
+       resistor corner and both lines that set vdd in each deck.
      - ``gonmix:crossings``.
    * - S2
      - The search simulates the locked test conditions and not those of the

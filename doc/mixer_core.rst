@@ -30,19 +30,53 @@ over corners and the quad and pair keep their V_CE.
      - Nx = 4
    * - rl1, rl2 (loads)
      - rppd
-     - 1.0 um x 1.5 um, 455 ohm
+     - w = 1.0 um, l = 1.5 um
    * - re1, re2 (degeneration)
      - rppd
-     - 8.0 um x 0.5 um, about 25 ohm
+     - w = 8.0 um, l = 0.5 um
    * - rtp, rtn, rlp, rln (RF and LO terminations)
      - rppd
-     - 4.0 um x 0.5 um, 49.9 ohm
+     - w = 4.0 um, l = 0.5 um
    * - LO and RF bias replicas
      - rppd
      - 22 load units in series each
    * - mref, mtail, mbias (mirror)
      - sg13_hv_nmos
      - L = 1 um, fingers of 5 um, 2 : 68 : 1
+
+The resistor values below come from one DC run of ``doc/runs/rppd.spice``,
+the kit's rppd at tt and 27 C with 1 mV across each resistor (``ngspice -b
+rppd.spice`` in a scratch folder, with the kit's ngspice start-up file
+copied beside the deck). The hand value is
+R_sheet x l / (w + dW) + 2 x R_C / w with the targets of the SG13G2 Process
+Specification, section 2.8 Rppd, R_sheet = 260 ohm, dW = 6 nm and
+R_C = 35 ohm um, which are also the values that the kit's PCell computes
+with.
+
+.. list-table:: Resistor values at tt, 27 C
+   :header-rows: 1
+
+   * - resistor
+     - ngspice model
+     - hand
+   * - load, 1.0 um x 1.5 um
+     - 455.38 ohm
+     - 457.67 ohm
+   * - degeneration, 8.0 um x 0.5 um
+     - 24.98 ohm
+     - 24.99 ohm
+   * - termination, 4.0 um x 0.5 um
+     - 49.90 ohm
+     - 49.95 ohm
+
+The model reads lower than the hand value, by 2.3 ohm (0.5 %) on the narrow
+load and by 0.05 ohm or less on the wide resistors. The kit's rppd
+subcircuit widens the resistor by 6 nm and its model card adds another
+6 nm, so the model counts 12 nm where the specification gives 6 nm. With
+12 nm the hand formula gives the model's three values to 0.01 ohm. The kit's
+tech file also holds a second set, rppd_rspec = 250 ohm with a 20 nm width
+delta, which neither the PCell's resistance calculation nor the model uses
+and which would give 437.6 ohm for the load.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -70,8 +104,12 @@ same wiring, with the RF pair below it and the loads above. Each HBT group
 has a closed ptap ring tied to vss. The LO termination and its bias chain
 are on the left, the RF termination and its chain on the right, and the
 mirror runs in two rows along the bottom, the tail drawn as two parts of 34
-fingers. The core is 93.45 um x 40.36 um, 3774 um2 against the 20000 um2 of
-the core_area row.
+fingers. Sign-off gives the core's area as 3774.4 um2 against the 20000 um2
+of the core_area row (``mixer_core.area_um2`` from ``signoff run
+signoff/mixer.toml --only lvs`` on commit ``b8b2f27``). It gives no width or
+height. The area is that of the bounding box of the GDS over all layers,
+which ``doc/runs/core_box.py`` in KLayout reads as 93.45 um x 40.39 um on
+the same build.
 
 Each RF emitter reaches its degeneration resistor over a metal3 plate as
 wide as the resistor, and a metal2 and metal3 plate joins the two resistors'
@@ -79,7 +117,12 @@ lower ends, with cuts along the whole resistor ends. The tail therefore adds
 little to the differential degeneration (see Wire resistance below).
 
 The extracted capacitance of each differential net, coupling included, is
-matched between its two sides to within 0.4 fF.
+matched between its two sides to within 0.4 fF. The table comes from
+``signoff extract signoff/mixer.toml`` on commit ``b8b2f27``, with each
+net's capacitors in ``build/extracted/mixer_core.spice`` summed by
+``tclsh doc/runs/net_capacitance.tcl build/extracted/mixer_core.spice ifp
+ifn lop lon rfp rfn c1 c2 e1 e2``. A capacitor between two nets counts on
+both.
 
 .. list-table:: Extracted capacitance on each net
    :header-rows: 1
@@ -163,16 +206,71 @@ only the two rows of the compression bench open.
 
 Over 40 mismatch samples at tt, the LO leakage is -33.93 dBm as mean plus
 three sigma, against at most -30 dBm. Gain is the tight row, with 1.31 dB of
-margin at slow_hot. The schematic gives 11.33 dB there and 12.45 dB at tt
-(``signoff sim signoff/mixer.toml conv --schematic``), so the extraction
-costs 0.02 to 0.04 dB of gain, and the IF bandwidth falls from 2.92 to
-2.73 GHz at tt. Input P1dB and the HBT V_CE come with the compression bench
-of the next issue.
+margin at slow_hot. Input P1dB and the HBT V_CE come with the compression
+bench of the next issue.
+
+The schematic figures below come from ``signoff sim signoff/mixer.toml conv
+idle --schematic --samples 0`` on a clone of commit ``b8b2f27``, whose
+sizes, netlist and benches are those of ``7710adb``. ``--samples 0`` leaves out the
+mismatch row. Both sides of the schematic are equal, so its LO leakage is
+the numerical floor of the DFT and no figure of the circuit.
+
+.. list-table:: Schematic, first cut
+   :header-rows: 1
+
+   * - corner
+     - gain_db
+     - if_bw_ghz
+     - idd_ma
+     - lo_leak_dbm
+   * - tt
+     - 12.45
+     - 2.92
+     - 3.589
+     - -270.2
+   * - tt_cold
+     - 13.14
+     - 2.93
+     - 3.592
+     - -264.6
+   * - tt_hot
+     - 11.50
+     - 2.87
+     - 3.587
+     - -280.8
+   * - slow_cold
+     - 12.93
+     - 2.71
+     - 3.484
+     - -266.8
+   * - slow_hot
+     - 11.33
+     - 2.66
+     - 3.443
+     - -273.0
+   * - fast_cold
+     - 13.35
+     - 3.18
+     - 3.683
+     - -268.3
+   * - fast_hot
+     - 11.58
+     - 3.12
+     - 3.670
+     - -275.1
+
+Against the extracted core above, the extraction costs 0.02 to 0.06 dB of
+gain at the three tt corners and at slow_hot, and 0.08 to 0.12 dB at the
+fast corners. At slow_cold the extracted core reads 0.07 dB above the
+schematic. The IF bandwidth falls by 0.17 to 0.20 GHz, from 2.92 to
+2.73 GHz at tt, and the supply current agrees to within 0.001 mA.
 
 Hand checks
 -----------
 
-Each kind of figure is held once against a hand calculation at tt.
+Gain, IF bandwidth and supply current are each held once against a hand
+calculation at tt. The LO leakage has no hand check. The DFT that computes
+it is held against a sine of known amplitude in the DFT tests.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +296,7 @@ Each kind of figure is held once against a hand calculation at tt.
      - 3.55 mA
      - 3.589 mA
    * - lo_leak_dbm
-     - none by hand; the DFT itself is held against a sine of known
-       amplitude in ``tests/dft.test``
+     - none
      -
      - -90.5 dBm
 
@@ -211,28 +308,39 @@ Mismatch
 
 The LO leakage under mismatch comes almost wholly from the RF pair. An
 imbalance of the pair's DC currents is commutated to the LO frequency at the
-IF. We ran twelve mismatch samples of the schematic idle bench at tt (the
-first twelve seeds of ``signoff sim``), once with only the HBT mismatch on,
-then with it off in the quad and then off in the pair (``mm_ok=0``).
+IF. We ran twelve mismatch samples of the schematic idle bench at tt, with
+the seeds 1 to 12 that ``signoff sim`` draws first, in four configurations.
+Each has mismatch on in one group of devices and off in all others through
+the kit's per-instance switch ``mm_ok=0``. The sg13_hv_nmos mirror has its
+mismatch off in all four. The runs are ``bash doc/runs/mismatch.sh`` on a
+clone of commit ``b8b2f27``, which writes the four schematics and runs
+``signoff sim doc/runs/mismatch.toml idle -D group=GROUP --schematic
+--corner tt --samples 12`` for each.
 
-.. list-table:: LO leakage over twelve samples, power mean
+.. list-table:: LO leakage over twelve samples
    :header-rows: 1
 
-   * - mismatch in
+   * - mismatch on in
      - worst
      - power mean
-   * - HBTs only
-     - -46.4 dBm
-     - -52.1 dBm
+   * - all six HBTs
+     - -46.5 dBm
+     - -52.2 dBm
    * - RF pair only
      - -46.4 dBm
      - -52.2 dBm
    * - LO quad only
-     - -60.3 dBm
-     - -67.3 dBm
-   * - resistors only
+     - -60.2 dBm
+     - -67.2 dBm
+   * - rppd resistors only
      - -65.8 dBm
      - -73.4 dBm
+
+The power mean averages the twelve samples in milliwatts. The kit's mismatch
+model of rppd draws its sheet resistance, width and length around one sigma
+from nominal, not around nominal, and keeps that one sigma with
+``mm_ok=0``. The offset is the same for every resistor of a size, so it adds
+no imbalance.
 
 The kit draws the HBT mismatch as a 10 % spread of emitter area per
 instance, whatever its Nx. Splitting each pair transistor into common-centroid
@@ -243,33 +351,50 @@ Wire resistance
 ---------------
 
 Sign-off extracts capacitance only. We also extract the core with wire
-resistance (``parasitics = "rc"`` in a copy of ``signoff/mixer.toml``) and
-run the conv bench at slow_hot with ``signoff sim``. The first layout read
-8.59 dB there. Magic counts about 9 ohm for each via cut, and single cuts
-had put 9.5 ohm in each emitter wire and 28.9 ohm across the tail between
-the two degeneration resistors, which adds straight to the differential
-degeneration. With the plates and full rows of cuts of the present layout
-the same run reads 11.08 dB, against 11.31 dB with capacitance alone.
+resistance, with ``doc/runs/mixer_rc.toml``, a copy of the mixer_core cell
+and the benches of ``signoff/mixer.toml`` with ``parasitics = "rc"``, and
+run the conv bench at slow_hot, the corner of least gain, with ``signoff
+sim doc/runs/mixer_rc.toml conv --corner slow_hot``. On commit ``b8b2f27``
+this reads 11.08 dB, against 11.31 dB with capacitance alone (``signoff sim
+signoff/mixer.toml conv --corner slow_hot`` on the same clone).
+
+The first layout, before the emitter and tail plates, is that of commit
+``cb8e1d5``, the parent of the commit that brought in the plates. The same
+configuration and run on a clone of that commit read 8.59 dB. The single
+cuts of that layout put the resistance of the table below into each emitter
+wire and across the tail between the two degeneration resistors, where it
+adds straight to the differential degeneration.
+
+The net resistances come from ``tclsh doc/runs/wire_resistance.tcl`` on the
+netlist that ``signoff extract doc/runs/mixer_rc.toml`` writes at each
+commit. It solves the net's wire resistors for the resistance between two
+of its nodes. The root node of a net is where the extraction puts the
+npn13G2 pins and the port.
 
 .. list-table:: Wire resistance of the signal nets
    :header-rows: 1
 
    * - net
-     - first layout
-     - present layout
+     - measured between
+     - first layout, cb8e1d5
+     - present layout, b8b2f27
    * - e1, e2
-     - 9.49 ohm
-     - 2.55 ohm
-   * - tail, between the degeneration resistors
-     - 28.9 ohm
+     - root and the degeneration resistor
+     - 9.49, 9.49 ohm
+     - 2.55, 2.55 ohm
+   * - tail
+     - the two degeneration resistors
+     - 28.88 ohm
      - 1.87 ohm
-   * - rfp, rfn, to the termination
-     - 10.8 ohm
-     - 2.6 ohm
-   * - ifp, ifn, to the load
-     - 23.5 ohm
-     - 14.2 ohm
+   * - rfp, rfn
+     - root and the termination
+     - 10.82, 10.56 ohm
+     - 2.65, 2.47 ohm
+   * - ifp, ifn
+     - root and the load
+     - 23.53, 23.44 ohm
+     - 14.20, 14.17 ohm
 
 This extraction puts every npn13G2 pin on its net's root node, so base and
 collector wiring has no resistance in it. The c1 and c2 nets get none at
-all. Only slow_hot, the corner of least gain, was run with wire resistance.
+all. Only slow_hot was run with wire resistance.

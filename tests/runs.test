@@ -1,0 +1,164 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file join [file dirname [file dirname [file normalize [info script]]]] doc runs]
+source [file join $here net_capacitance.tcl]
+source [file join $here wire_resistance.tcl]
+source [file join $here leakage_summary.tcl]
+
+proc netlist {text} {
+    set path [makeFile $text netlist.spice]
+    return $path
+}
+
+# Equal to nine digits, whatever the scale
+proc near {value expected} {
+    return [expr {abs($value - $expected) <= 1e-9 * abs($expected)}]
+}
+
+# Capacitance
+
+test runs-capacitance-coupling {a coupling capacitor counts on both nets} -body {
+    set capacitors [::runs::capacitance::read_netlist [netlist "C1 a b 1e-15\nC2 a 0 2e-15\nC3 b vss 3e-15\n"]]
+    set total [::runs::capacitance::totals $capacitors {a b}]
+    list [near [dict get $total a] 3e-15] [near [dict get $total b] 4e-15]
+} -result {1 1}
+
+test runs-capacitance-order {the same sums with the coupling written the other way round} -body {
+    set capacitors [::runs::capacitance::read_netlist [netlist "C1 b a 1e-15\nC2 a 0 2e-15\nC3 b vss 3e-15\n"]]
+    set total [::runs::capacitance::totals $capacitors {b a}]
+    list [near [dict get $total a] 3e-15] [near [dict get $total b] 4e-15]
+} -result {1 1}
+
+test runs-capacitance-pieces {pieces NET__* belong to NET and a capacitor within one net is left out} -body {
+    set capacitors [::runs::capacitance::read_netlist [netlist "C1 a__p1 0 1e-15\nC2 a a__p1 5e-15\nC3 a b 2e-15\n"]]
+    near [dict get [::runs::capacitance::totals $capacitors a] a] 3e-15
+} -result 1
+
+test runs-capacitance-garbled {a capacitor value with a unit suffix fails} -body {
+    ::runs::capacitance::read_netlist [netlist "C1 a 0 1f\n"]
+} -returnCodes error -match glob -result {unparsed capacitor line*}
+
+test runs-capacitance-continuation {a continued line fails} -body {
+    ::runs::capacitance::read_netlist [netlist "C1 a 0\n+ 1e-15\n"]
+} -returnCodes error -match glob -result {unparsed*}
+
+test runs-capacitance-absent-net {a net with no capacitor fails} -body {
+    set capacitors [::runs::capacitance::read_netlist [netlist "C1 a 0 1e-15\n"]]
+    ::runs::capacitance::totals $capacitors {a b}
+} -returnCodes error -result {no capacitor on net b}
+
+test runs-capacitance-empty {a netlist without capacitors fails} -body {
+    ::runs::capacitance::read_netlist [netlist ".subckt x a\n.ends\n"]
+} -returnCodes error -match glob -result {no capacitors in*}
+
+test runs-capacitance-missing {a missing netlist fails from the command line} -body {
+    exec tclsh [file join $here net_capacitance.tcl] [file join [temporaryDirectory] absent.spice] a
+} -returnCodes error -match glob -result {*net_capacitance:*}
+
+# Wire resistance
+
+test runs-wires-series {root to resistor end through two wires in series} -body {
+    lassign [::runs::wires::read_netlist [netlist "Rw0 e1 e1__p1 1.0\nRw1 e1__p1 e1__p2 2.0\nX1 e1__p2 tail vss rppd w=8u l=0.5u\n"]] wires ends
+    near [::runs::wires::root_to_resistor $wires $ends e1] 3.0
+} -result 1
+
+test runs-wires-parallel {two unequal paths in parallel} -body {
+    lassign [::runs::wires::read_netlist [netlist "Rw0 e1 e1__p1 1.0\nRw1 e1 e1__p1 3.0\nX1 e1__p1 tail vss rppd w=8u l=0.5u\n"]] wires ends
+    near [::runs::wires::root_to_resistor $wires $ends e1] 0.75
+} -result 1
+
+test runs-wires-bridge {an unbalanced bridge reads the same in both directions} -body {
+    set text "Rw0 t__a t__b 1.0\nRw1 t__a t__c 2.0\nRw2 t__b t__d 3.0\nRw3 t__c t__d 4.0\nRw4 t__b t__c 5.0\n"
+    lassign [::runs::wires::read_netlist [netlist $text]] wires ends
+    set forward [::runs::wires::between $wires t__a t__d]
+    set backward [::runs::wires::between $wires t__d t__a]
+    list [near $forward [expr {170.0 / 71.0}]] [near $backward $forward]
+} -result {1 1}
+
+test runs-wires-across {the tail between its two resistor ends, other nets left out} -body {
+    set text "Rw0 tail__a tail 2.0\nRw1 tail tail__b 3.0\nRw2 vss vss__x 0.1\nX1 e1 tail__a vss rppd w=8u l=0.5u\nX2 e2 tail__b vss rppd w=8u l=0.5u\nX3 tail ibias vss vss sg13_hv_nmos w=5u l=1u\n"
+    lassign [::runs::wires::read_netlist [netlist $text]] wires ends
+    near [::runs::wires::across $wires $ends tail] 5.0
+} -result 1
+
+test runs-wires-two-ends {a root-to-resistor net with two rppd ends fails} -body {
+    lassign [::runs::wires::read_netlist [netlist "Rw0 a a__p 1.0\nX1 a__p b vss rppd w=1u l=1u\nX2 a c vss rppd w=1u l=1u\n"]] wires ends
+    ::runs::wires::root_to_resistor $wires $ends a
+} -returnCodes error -result {net a has 2 rppd ends, not one}
+
+test runs-wires-one-end {a tail with one rppd end fails} -body {
+    lassign [::runs::wires::read_netlist [netlist "Rw0 tail tail__p 1.0\nX1 e1 tail__p vss rppd w=1u l=1u\n"]] wires ends
+    ::runs::wires::across $wires $ends tail
+} -returnCodes error -result {net tail has 1 rppd ends, not two}
+
+test runs-wires-no-path {pieces of a net without a wire between them fail} -body {
+    lassign [::runs::wires::read_netlist [netlist "Rw0 a a__p 1.0\nRw1 a__q a__r 1.0\nX1 a__r b vss rppd w=1u l=1u\n"]] wires ends
+    ::runs::wires::root_to_resistor $wires $ends a
+} -returnCodes error -result {no wire path from a to a__r}
+
+test runs-wires-garbled {a resistor value with a unit suffix fails} -body {
+    ::runs::wires::read_netlist [netlist "Rw0 a a__p 1k\n"]
+} -returnCodes error -match glob -result {unparsed resistor line*}
+
+test runs-wires-zero {a wire of zero ohm fails} -body {
+    ::runs::wires::read_netlist [netlist "Rw0 a a__p 0\n"]
+} -returnCodes error -match glob -result {unparsed resistor line*}
+
+test runs-wires-not-rc {a capacitance-only extraction fails} -body {
+    ::runs::wires::read_netlist [netlist "C1 a 0 1e-15\nX1 a b vss rppd w=1u l=1u\n"]
+} -returnCodes error -match glob -result {no wire resistors*}
+
+test runs-wires-missing {a missing netlist fails from the command line} -body {
+    exec tclsh [file join $here wire_resistance.tcl] [file join [temporaryDirectory] absent.spice]
+} -returnCodes error -match glob -result {*wire_resistance:*}
+
+# Leakage summary
+
+proc samples {values} {
+    set folder [makeDirectory spec]
+    file delete -force [file join $folder idle]
+    set sample 0
+    foreach value $values {
+        incr sample
+        file mkdir [file join $folder idle tt_sample_$sample]
+        set channel [open [file join $folder idle tt_sample_$sample post.log] w]
+        puts $channel "idd_ma = 3.5873\n$value"
+        close $channel
+    }
+    return $folder
+}
+
+test runs-leakage-worst {the worst is the greatest leakage, in either order} -body {
+    list [lindex [::runs::leakage::summary {-60.0 -50.0}] 0] [lindex [::runs::leakage::summary {-50.0 -60.0}] 0]
+} -result {-50.0 -50.0}
+
+test runs-leakage-power-mean {the mean is taken in milliwatts} -body {
+    near [lindex [::runs::leakage::summary {-50.0 -60.0}] 1] [expr {10.0 * log10((1e-5 + 1e-6) / 2.0)}]
+} -result 1
+
+test runs-leakage-folder {twelve samples read from their post logs} -body {
+    set values {}
+    for {set i 1} {$i <= 12} {incr i} {
+        lappend values "lo_leak_dbm = -[expr {40 + $i}]"
+    }
+    exec tclsh [file join $here leakage_summary.tcl] [samples $values] 12
+} -result {samples = 12, worst = -41.00 dBm, power mean = -45.21 dBm}
+
+test runs-leakage-missing-sample {a sample short fails} -body {
+    exec tclsh [file join $here leakage_summary.tcl] [samples {{lo_leak_dbm = -50} {lo_leak_dbm = -51}}] 3
+} -returnCodes error -match glob -result {*leakage_summary:*}
+
+test runs-leakage-extra-sample {more samples than asked for fails} -body {
+    exec tclsh [file join $here leakage_summary.tcl] [samples {{lo_leak_dbm = -50} {lo_leak_dbm = -51}}] 1
+} -returnCodes error -match glob -result {*more than 1 samples*}
+
+test runs-leakage-no-value {a sample that printed no leakage fails} -body {
+    ::runs::leakage::main [list [samples {{lo_leak_dbm = -50} {gain_db = 12}}] 2]
+} -returnCodes error -match glob -result {*holds 0 values of lo_leak_dbm*}
+
+test runs-leakage-garbled {a garbled leakage value fails} -body {
+    ::runs::leakage::main [list [samples {{lo_leak_dbm = -5O}}] 1]
+} -returnCodes error -match glob -result {unparsed line*}
+
+cleanupTests
