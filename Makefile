@@ -11,6 +11,12 @@ KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 design: build
 
+# Range cells
+# Each sizes file at the ends of the drawable range is drawn as a cell of
+# its own, which signoff/mixer.toml lists, so that every sign-off run holds
+# the layout script's whole range to DRC and LVS.
+RANGES = $(sort $(patsubst tests/cases/range_%.tcl,%,$(wildcard tests/cases/range_*.tcl)))
+
 # Core
 # Both views are made in build/layout first. The netlist reaches cells/ only
 # once the layout has been drawn from the same sizes, so a size that either
@@ -18,6 +24,10 @@ design: build
 build:
 	$(MAKE) --no-print-directory view SIZES=designs/mixer/sizes.tcl CELL=mixer_core FOLDER=build/layout
 	cp build/layout/mixer_core.spice cells/mixer_core.spice
+	for range in $(RANGES); do \
+		$(MAKE) --no-print-directory view SIZES=tests/cases/range_$$range.tcl \
+			CELL=mixer_range_$$range FOLDER=build/mixer_range_$$range || exit 1; \
+	done
 
 # One cell's netlist and layout from a sizes file
 view:
@@ -25,7 +35,7 @@ view:
 	tclsh lib/gonmix/netlist.tcl $(SIZES) $(FOLDER)/$(CELL).spice $(CELL)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py \
 		-rd sizes=$(SIZES) -rd output=$(FOLDER)/devices.gds -rd table=$(FOLDER)/devices.tcl
-	cd $(FOLDER) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
+	cd $(FOLDER) && LAYOUT_TOP=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
 
 test:
 	tclsh tests/all.tcl

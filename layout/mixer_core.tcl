@@ -1,5 +1,6 @@
-# Run in build/layout with the kit's magicrc, after layout/devices.py has
-# written devices.gds and devices.tcl there. Lengths are in um.
+# Run in the cell's build folder with the kit's magicrc, after
+# layout/devices.py has written devices.gds and devices.tcl there. Lengths
+# are in um.
 
 set defaults [dict create \
     devices devices.gds \
@@ -10,25 +11,38 @@ set defaults [dict create \
     ring_gap 0.6 \
     tie_width 0.46 \
     ring_space 1.0 \
-    row_pitch 7.2 \
     tie_drop 1.07 \
+    gate_bar 0.38 \
     mos_gap 0.5 \
     track_pitch 0.6 \
     track_drop 0.74 \
     wire 0.3 \
     pad 0.4 \
     cut 0.2 \
-    unit_pitch 1.82 \
+    unit_space 0.42 \
     unit_rows 2 \
-    chain_row_pitch 3.4 \
+    chain_row_space 0.68 \
     space 0.6 \
     wide_space 0.3 \
+    metal_space 0.21 \
     enclosure 0.05 \
     tail_foot 0.5 \
     load_foot 0.4 \
     strap 1.0 \
     bus 1.2 \
 ]
+
+# Top cell and output
+# The Makefile names the cell in LAYOUT_TOP, so that one script draws the
+# core and the range cells. The GDS file takes the cell's name unless
+# LAYOUT_OUTPUT names another.
+if {[info exists ::env(LAYOUT_TOP)]} {
+    dict set defaults top $::env(LAYOUT_TOP)
+    dict set defaults output $::env(LAYOUT_TOP).gds
+}
+if {[info exists ::env(LAYOUT_OUTPUT)]} {
+    dict set defaults output $::env(LAYOUT_OUTPUT)
+}
 
 # The floorplan as it grows: rows, tracks and rings that later steps reach.
 set plan [dict create]
@@ -40,6 +54,9 @@ proc setting {key} {
 proc grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
 }
+
+proc max_of {values} { return [tcl::mathfunc::max {*}$values] }
+proc min_of {values} { return [tcl::mathfunc::min {*}$values] }
 
 # Drawing
 
@@ -189,6 +206,16 @@ proc bbox {name} { return [pin $name bbox] }
 proc centre_x {box} { return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] }
 proc centre_y {box} { return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}] }
 
+proc cell_width {cell} {
+    lassign [shape $cell bbox] x0 - x1
+    return [expr {$x1 - $x0}]
+}
+
+proc cell_height {cell} {
+    lassign [shape $cell bbox] - y0 - y1
+    return [expr {$y1 - $y0}]
+}
+
 # Equal steps across a span, for straps
 proc spread {x0 x1 count} {
     set step [expr {($x1 - $x0) / $count}]
@@ -196,6 +223,11 @@ proc spread {x0 x1 count} {
         lappend found [expr {$x0 + ($index + 0.5) * $step}]
     }
     return $found
+}
+
+# As many straps as fit a span at the given pitch, four at most
+proc strap_count {x0 x1 pitch} {
+    return [expr {max(1, min(4, int(floor(($x1 - $x0) / $pitch))))}]
 }
 
 # Origin that puts a cell's box edge (left or right) and bottom at a point
@@ -207,26 +239,45 @@ proc origin_for {cell x y side} {
 
 # Mirror
 
-# Two rows: the reference and half of the tail, then the other half and the
-# RF bias source. Gates join in a poly bar over each row, sources drop to a
-# tie strip under it, drains meet on metal2 across its middle.
+# The tail's parts one a row, the reference at the start of the first row
+# and the RF bias source at the end of the last. Each part's active is
+# centred on x = 0. A row's tie strip stands a gate bar's height above the
+# box of the row below, clear of that row's bar. Gates join in a poly bar
+# over each row, sources drop to the tie strip under it, drains meet on
+# metal2 across its middle.
 proc place_mirror {} {
-    set tail [cell_of mtail]
-    set reference [cell_of mref]
-    set bias [cell_of mbias]
+    set parts [dict get $::devices instances mtail]
     set gap [setting mos_gap]
-    set second [setting row_pitch]
-    lassign [shape $tail active] ax0 ay0 ax1 ay1
-    set x [expr {-($ax0 + $ax1) / 2}]
-
-    place mtail_1 $tail $x 0
-    place mtail_2 $tail $x $second
-    lassign [shape $reference active] rx0 ry0 rx1 ry1
-    place mref $reference [expr {$x + $ax0 - $gap - $rx1}] 0
-    lassign [shape $bias active] bx0 by0 bx1 by1
-    place mbias $bias [expr {$x + $ax1 + $gap - $bx0}] $second
-    dict set ::plan mirror rows [list {mref mtail_1} {mtail_2 mbias}]
-    dict set ::plan mirror ties [list [expr {-[setting tie_drop]}] [expr {$second - [setting tie_drop]}]]
+    set rows {}
+    set ties {}
+    set y 0
+    for {set index 0} {$index < [llength $parts]} {incr index} {
+        set name mtail_[expr {$index + 1}]
+        set cell [lindex $parts $index]
+        lassign [shape $cell active] ax0 - ax1
+        set x [expr {-($ax0 + $ax1) / 2}]
+        place $name $cell $x $y
+        set row [list $name]
+        if {$index == 0} {
+            set reference [cell_of mref]
+            lassign [shape $reference active] rx0 - rx1
+            place mref $reference [expr {$x + $ax0 - $gap - $rx1}] $y
+            set row [linsert $row 0 mref]
+        }
+        if {$index == [llength $parts] - 1} {
+            set bias [cell_of mbias]
+            lassign [shape $bias active] bx0
+            place mbias $bias [expr {$x + $ax1 + $gap - $bx0}] $y
+            lappend row mbias
+        }
+        lappend rows $row
+        lappend ties [expr {$y - [setting tie_drop]}]
+        set top [max_of [lmap device $row {lindex [bbox $device] 3}]]
+        set y [expr {$top + [setting gate_bar] + [setting tie_drop] + [setting tie_width] / 2}]
+    }
+    dict set ::plan mirror rows $rows
+    dict set ::plan mirror ties $ties
+    dict set ::plan mirror parts [lmap row $rows {lsearch -inline -glob $row mtail_*}]
 }
 
 # Poly bar over the gate ends, a contact on each gate, metal1 along it
@@ -234,7 +285,7 @@ proc gate_bar {devices} {
     set first [pin [lindex $devices 0] gates 0]
     set last [lindex [pin [lindex $devices end] gates end] 2]
     set top [lindex $first 3]
-    rect poly [lindex $first 0] $top $last [expr {$top + 0.38}]
+    rect poly [lindex $first 0] $top $last [expr {$top + [setting gate_bar]}]
     rect metal1 [lindex $first 0] [expr {$top + 0.04}] $last [expr {$top + 0.34}]
     foreach device $devices {
         for {set index 0} {$index < [count $device gates]} {incr index} {
@@ -243,6 +294,22 @@ proc gate_bar {devices} {
         }
     }
     return [expr {$top + 0.19}]
+}
+
+# Odd diffusions are drains
+proc drains {device} {
+    set found {}
+    for {set index 1} {$index < [count $device diffusions]} {incr index 2} {
+        lappend found $index
+    }
+    return $found
+}
+
+# A drain bus is no taller than the active, which keeps a narrow finger's
+# bus clear of its gate bar.
+proc bus_height {device} {
+    lassign [pin $device active] - y0 - y1
+    return [expr {min([setting bus], $y1 - $y0)}]
 }
 
 # Even diffusions are sources. Odd ones go up to the gate bar, onto a
@@ -257,71 +324,107 @@ proc diffusions {device drain} {
             rect metal1 $x0 [expr {$y1 - 0.05}] $x1 [expr {$y1 + 0.3}]
         } elseif {$drain eq "bus"} {
             set x [expr {($x0 + $x1) / 2}]
-            set y [expr {($y0 + $y1) / 2}]
-            set half [expr {[setting bus] / 2}]
+            set y [centre_y [pin $device active]]
+            set half [expr {[bus_height $device] / 2}]
             via_area [expr {$x - [setting wire] / 2}] [expr {$y - $half}] [expr {$x + [setting wire] / 2}] [expr {$y + $half}] metal1 metal2
         }
     }
 }
 
 proc wire_mirror {} {
-    foreach row [dict get $::plan mirror rows] y [dict get $::plan mirror ties] {
-        tie_strip [lindex [bbox [lindex $row 0]] 0] [lindex [bbox [lindex $row end]] 2] $y
+    set rows [dict get $::plan mirror rows]
+    foreach row $rows y [dict get $::plan mirror ties] {
+        set left [lindex [bbox [lindex $row 0]] 0]
+        set right [lindex [bbox [lindex $row end]] 2]
+        tie_strip $left $right $y
+        lappend strips [list $left $right $y]
         lappend gates [gate_bar $row]
     }
+    dict set ::plan mirror strips $strips
     dict set ::plan mirror gates $gates
 
     # Sources, drains and the diode
     diffusions mref gate
-    diffusions mtail_1 bus
-    diffusions mtail_2 bus
     diffusions mbias none
-    foreach part {mtail_1 mtail_2} {
-        set first [lindex [pin $part diffusions 1] 0]
-        set last [lindex [pin $part diffusions end-1] 2]
+    foreach part [dict get $::plan mirror parts] {
+        diffusions $part bus
+        set first [lindex [pin $part diffusions [lindex [drains $part] 0]] 0]
+        set last [lindex [pin $part diffusions [lindex [drains $part] end]] 2]
         set y [centre_y [pin $part active]]
-        hwire metal2 [expr {$first - 0.05}] [expr {$last + 0.05}] $y [setting bus]
-        lappend tail $y
+        set height [bus_height $part]
+        hwire metal2 [expr {$first - 0.05}] [expr {$last + 0.05}] $y $height
+        lappend buses [list $y [expr {$first - 0.05}] [expr {$last + 0.05}] $height]
     }
-    dict set ::plan mirror tail $tail
+    dict set ::plan mirror buses $buses
 
-    # Both gate bars to ibias, over the reference's last gate
+    # Every gate bar to ibias, over the reference's last gate
     set x [centre_x [pin mref gates end]]
-    lassign $gates low high
-    hwire metal1 [expr {$x - 0.3}] [lindex [pin mtail_2 gates 0] 0] $high
-    via $x $low metal1 metal2
-    via $x $high metal1 metal2
-    vwire metal2 $x $low $high
-    port ibias metal2 $x [expr {$low + 1}]
+    foreach row [lrange $rows 1 end] bar [lrange $gates 1 end] {
+        hwire metal1 [expr {$x - 0.3}] [lindex [pin [lindex $row 0] gates 0] 0] $bar
+    }
+    set low [lindex $gates 0]
+    set high [lindex $gates end]
+    if {[llength $gates] == 1} {
+        port ibias metal1 $x $low
+    } else {
+        foreach bar $gates {
+            via $x $bar metal1 metal2
+        }
+        vwire metal2 $x $low $high
+        port ibias metal2 $x [expr {$low + 1}]
+    }
+    dict set ::plan mirror ibias [list $x $low $high]
 
-    # RF bias source drain
-    set drain [pin mbias diffusions 1]
-    via [centre_x $drain] [centre_y $drain] metal1 metal2
-    dict set ::plan mirror brf [list [centre_x $drain] [centre_y $drain]]
+    # RF bias source drains
+    set drains [lmap index [drains mbias] {pin mbias diffusions $index}]
+    set y [centre_y [lindex $drains 0]]
+    foreach drain $drains {
+        via [centre_x $drain] $y metal1 metal2
+    }
+    if {[llength $drains] > 1} {
+        hwire metal2 [centre_x [lindex $drains 0]] [centre_x [lindex $drains end]] $y
+    }
+    dict set ::plan mirror brf [list [centre_x [lindex $drains 0]] $y]
 }
 
 # HBT rows
 
-# Cells side by side, centred on x = 0. Gives their centres and joint box.
-proc hbt_row {names y} {
-    set cell [cell_of [lindex $names 0]]
-    lassign [shape $cell bbox] x0 y0 x1 y1
-    set pitch [expr {$x1 - $x0 + [setting hbt_gap]}]
-    set count [llength $names]
+# Centres of cells side by side, the middle gap straddling x = 0, so that
+# the halves of a row fall either side of it whatever their sizes.
+proc row_centres {names middle} {
+    set half [expr {[llength $names] / 2}]
     set centres {}
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {($index - ($count - 1) / 2.0) * $pitch}]
-        place [lindex $names $index] $cell [expr {$x - ($x0 + $x1) / 2}] $y
-        lappend centres $x
+    set edge [expr {-$middle / 2.0}]
+    foreach name [lreverse [lrange $names 0 $half-1]] {
+        set width [cell_width [cell_of $name]]
+        set centres [linsert $centres 0 [expr {$edge - $width / 2}]]
+        set edge [expr {$edge - $width - [setting hbt_gap]}]
+    }
+    set edge [expr {$middle / 2.0}]
+    foreach name [lrange $names $half end] {
+        set width [cell_width [cell_of $name]]
+        lappend centres [expr {$edge + $width / 2}]
+        set edge [expr {$edge + $width + [setting hbt_gap]}]
+    }
+    return $centres
+}
+
+# Cells at their centres. Gives their joint box.
+proc hbt_row {names centres y} {
+    foreach name $names x $centres {
+        set cell [cell_of $name]
+        lassign [shape $cell bbox] x0 - x1
+        place $name $cell [expr {$x - ($x0 + $x1) / 2}] $y
     }
     lassign [bbox [lindex $names 0]] left bottom
     lassign [bbox [lindex $names end]] - - right top
-    return [list $centres [list $left $bottom $right $top]]
+    return [list $left $bottom $right $top]
 }
 
 # Two metal2 tracks under the bases, the first net on the upper one
 proc base_tracks {names nets} {
-    set upper [expr {[lindex [pin [lindex $names 0] base] 1] - [setting track_drop]}]
+    set base [min_of [lmap name $names {lindex [pin $name base] 1}]]
+    set upper [expr {$base - [setting track_drop]}]
     set lower [expr {$upper - [setting track_pitch]}]
     foreach name $names net $nets {
         set bar [pin $name base]
@@ -335,20 +438,28 @@ proc base_tracks {names nets} {
 
 # RF pair and degeneration
 
+# Each resistor stands under its transistor. The pair moves apart until
+# the resistors leave a strap's width of tail plate between them, and the
+# ring takes in resistors wider than the transistors.
 proc place_rf_pair {} {
     set cell [cell_of re1]
-    lassign [shape $cell bbox] - y0 - y1
+    lassign [shape $cell bbox] rx0 y0 rx1 y1
     lassign [shape $cell ends] bottom
     set y [expr {[lindex [dict get $::plan mirror gates] end] + 0.8 - $y0}]
-    lassign [shape [cell_of q1] bbox] x0 qy0 x1
-    set half [expr {($x1 - $x0 + [setting hbt_gap]) / 2}]
-    place re1 $cell [expr {-$half - [centre_x $bottom]}] $y
-    place re2 $cell [expr {$half - [centre_x $bottom]}] $y
+    set apart [expr {$rx1 - $rx0 + 2 * [setting wide_space] + [setting strap]}]
+    set widths [expr {([cell_width [cell_of q1]] + [cell_width [cell_of q2]]) / 2}]
+    set centres [row_centres {q1 q2} [expr {max([setting hbt_gap], $apart - $widths)}]]
+    foreach resistor {re1 re2} x $centres {
+        place $resistor $cell [expr {$x - [centre_x $bottom]}] $y
+    }
 
     set margin [expr {[setting space] + [setting tie_width] + [setting ring_gap]}]
-    lassign [hbt_row {q1 q2} [expr {$y + $y1 + $margin - $qy0}]] centres box
-    dict set ::plan rf box $box
-    dict set ::plan rf ring [tie_ring {*}$box]
+    lassign [shape [cell_of q1] bbox] - qy0
+    lassign [hbt_row {q1 q2} $centres [expr {$y + $y1 + $margin - $qy0}]] left bottom right top
+    set left [expr {min($left, [lindex [bbox re1] 0])}]
+    set right [expr {max($right, [lindex [bbox re2] 2])}]
+    dict set ::plan rf box [list $left $bottom $right $top]
+    dict set ::plan rf ring [tie_ring $left $bottom $right $top]
 }
 
 proc wire_rf_pair {} {
@@ -368,8 +479,9 @@ proc wire_rf_pair {} {
     }
 
     # Tail plate on metal2 and metal3 from one bottom end to the other,
-    # down over the upper tail bus. Only the stretch between the two ends
-    # carries the signal, so it is short and wide.
+    # down over the top row's tail bus. Only the stretch between the two
+    # ends carries the signal, so it is short and wide. Where it comes
+    # down it keeps to the bus, clear of the drains beside the tail.
     lassign [pin re1 ends 0] left low - high
     lassign [pin re2 ends 0] - - right
     set foot [expr {$low - [setting tail_foot]}]
@@ -379,38 +491,65 @@ proc wire_rf_pair {} {
         via_area $x0 $foot $x1 $high metal1 metal3
     }
     rect metal1 $left $foot $right $high
-    lassign [dict get $::plan mirror tail] first second
-    set bus [expr {$second - [setting bus] / 2}]
+    set buses [dict get $::plan mirror buses]
+    lassign [lindex $buses end] y bus_left bus_right height
+    set bus [expr {$y - $height / 2}]
+    set drop_left [expr {max($left, $bus_left)}]
+    set drop_right [expr {min($right, $bus_right)}]
     set top [expr {[lindex [bbox re1] 3] - [setting wide_space]}]
     lassign [bbox re1] - - gap_start
     lassign [bbox re2] gap_end
     foreach layer {metal2 metal3} {
-        rect $layer $left $bus $right $high
+        rect $layer $left $foot $right $high
+        rect $layer $drop_left $bus $drop_right $foot
         rect $layer [expr {$gap_start + [setting wide_space]}] $high [expr {$gap_end - [setting wide_space]}] $top
     }
 
-    # Down to the lower tail bus in metal3
-    foreach x [spread $left $right 4] {
-        vwire metal3 $x $first $bus [setting strap]
-        via_area [expr {$x - [setting strap] / 2}] [expr {$first - [setting bus] / 2}] \
-            [expr {$x + [setting strap] / 2}] [expr {$first + [setting bus] / 2}] metal2 metal3
+    # Down to the lower tail buses in metal3, over the stretch that all
+    # of them share
+    set lower [lrange $buses 0 end-1]
+    if {[llength $lower] == 0} {
+        return
+    }
+    set from [max_of [concat $drop_left [lmap entry $lower {lindex $entry 1}]]]
+    set to [min_of [concat $drop_right [lmap entry $lower {lindex $entry 2}]]]
+    set half [expr {[setting strap] / 2}]
+    set pitch [expr {[setting strap] + 2 * [setting wide_space]}]
+    foreach x [spread $from $to [strap_count $from $to $pitch]] {
+        vwire metal3 $x [lindex $lower 0 0] $bus [setting strap]
+        foreach entry $lower {
+            lassign $entry y - - height
+            via_area [expr {$x - $half}] [expr {$y - $height / 2}] [expr {$x + $half}] [expr {$y + $height / 2}] metal2 metal3
+        }
     }
 }
 
 # LO quad
 
 # The row runs q3 q4 q6 q5, so that c1 feeds the left half and c2 the right,
-# each LO phase meets both halves, and ifp and ifn alternate.
+# each LO phase meets both halves, and ifp and ifn alternate. The rings
+# part further where the LO terminations would otherwise reach below the
+# channel between them.
 proc place_quad {} {
     lassign [shape [cell_of q3] bbox] - y0
     set ring [lindex [dict get $::plan rf ring] 3]
-    set y [expr {$ring + [setting tie_width] + [setting ring_space] + [setting ring_gap] - $y0}]
-    lassign [hbt_row {q3 q4 q6 q5} $y] centres box
+    set names {q3 q4 q6 q5}
+    set base [min_of [lmap name $names {lindex [shape [cell_of $name] base] 1}]]
+    lassign [shape [cell_of rln] ends] bottom top
+    set hang [expr {$y0 - $base + [setting track_drop] + 2 * [setting track_pitch] + [centre_y $top] - [centre_y $bottom]}]
+    set space [expr {max([setting ring_space], 2 * ($hang - [setting ring_gap]) - [setting tie_width])}]
+    set y [expr {$ring + [setting tie_width] + $space + [setting ring_gap] - $y0}]
+    set centres [row_centres $names [setting hbt_gap]]
+    set box [hbt_row $names $centres $y]
     dict set ::plan quad centres $centres
     dict set ::plan quad box $box
     dict set ::plan quad ring [tie_ring {*}$box]
+    dict set ::plan channel [expr {$ring + ([setting tie_width] + $space) / 2}]
 }
 
+# The RF collectors' straps rise where the collector and the emitters of its
+# half of the quad overlap. Over a small transistor the cuts sit above its
+# collector's middle, clear of the emitter.
 proc wire_quad {} {
     dict set ::plan quad tracks [base_tracks {q3 q4 q6 q5} {lop lon lon lop}]
 
@@ -420,15 +559,20 @@ proc wire_quad {} {
         set right [pin [lindex $pair 1] emitter]
         hwire metal2 [lindex $left 2] [lindex $right 0] [centre_y $left] 1.2
         set collector [pin $transistor collector]
-        foreach x [spread [lindex $collector 0] [lindex $collector 2] 4] {
+        set from [expr {max([lindex $collector 0], [lindex $left 0])}]
+        set to [expr {min([lindex $collector 2], [lindex $right 2])}]
+        set clear [expr {[lindex [pin $transistor emitter] 3] + [setting metal_space] + [setting pad] / 2}]
+        set y [expr {max([centre_y $collector], $clear)}]
+        foreach x [spread $from $to [strap_count $from $to [setting track_pitch]]] {
             via $x [centre_y $left] metal2 metal3
-            via $x [centre_y $collector] metal1 metal3
-            vwire metal3 $x [centre_y $collector] [centre_y $left]
+            via $x $y metal1 metal3
+            vwire metal3 $x $y [centre_y $left]
         }
     }
 
     # Collectors up to two tracks, ifp on the lower
-    set lower [expr {[lindex [pin q3 collector] 3] + 0.69}]
+    set reach [max_of [lmap name {q3 q4 q6 q5} {lindex [pin $name collector] 3}]]
+    set lower [expr {$reach + 0.69}]
     set upper [expr {$lower + [setting track_pitch]}]
     foreach name {q3 q4 q6 q5} net {ifp ifn ifp ifn} {
         set bar [pin $name collector]
@@ -445,16 +589,15 @@ proc wire_quad {} {
 
 # Loads and supply
 
-# The loads stand one quad pitch either side of the centre, over both IF tracks.
+# Each load stands between the two transistors of its half, over both IF tracks.
 proc place_loads {} {
     set cell [cell_of rl1]
     lassign [shape $cell bbox] x0 y0 x1 y1
-    lassign [dict get $::plan quad centres] first second
-    set pitch [expr {$second - $first}]
+    lassign [dict get $::plan quad centres] q3 q4 q6 q5
     set ring [lindex [dict get $::plan quad ring] 3]
     set y [expr {$ring + [setting tie_width] / 2 + [setting space] - $y0}]
-    place rl1 $cell [expr {-$pitch - ($x0 + $x1) / 2}] $y
-    place rl2 $cell [expr {$pitch - ($x0 + $x1) / 2}] $y
+    place rl1 $cell [expr {($q3 + $q4) / 2 - ($x0 + $x1) / 2}] $y
+    place rl2 $cell [expr {($q6 + $q5) / 2 - ($x0 + $x1) / 2}] $y
     dict set ::plan loads $y
 }
 
@@ -477,46 +620,96 @@ proc wire_loads {} {
 
 # Bias chains
 
-# Units in rows that snake downward, the first row running to the given
-# side. A row of odd length leaves at the bottom over where the next row
-# begins, so that every link is straight.
-proc place_chain {prefix x y direction} {
+# Row lengths, top row first. Every row is odd, so that it leaves at the
+# bottom over where the next row begins and every link is straight. The
+# full rows come last; an even remainder stands above them as a row of one
+# over a row of the rest.
+proc chain_rows {units} {
+    set longest [expr {($units + [setting unit_rows] - 1) / [setting unit_rows]}]
+    if {$longest % 2 == 0} {
+        incr longest
+    }
+    set rest [expr {$units % $longest}]
+    set rows {}
+    if {$rest % 2 == 1} {
+        lappend rows $rest
+    } elseif {$rest > 0} {
+        lappend rows 1 [expr {$rest - 1}]
+    }
+    for {set row 0} {$row < $units / $longest} {incr row} {
+        lappend rows $longest
+    }
+    return $rows
+}
+
+# Row and column of each unit. The rows snake downward; the given row
+# (first or last) runs to the left.
+proc chain_grid {units leftward} {
+    set rows [chain_rows $units]
+    set anchor [expr {$leftward eq "first" ? 0 : [llength $rows] - 1}]
+    set column 0
+    set cells {}
+    foreach length $rows row [lsearch -all $rows *] {
+        set step [expr {($row - $anchor) % 2 == 0 ? -1 : 1}]
+        for {set index 0} {$index < $length} {incr index} {
+            if {$index > 0} {
+                incr column $step
+            }
+            lappend cells [list $row $column $index]
+        }
+    }
+    set least [min_of [lmap entry $cells {lindex $entry 1}]]
+    return [lmap entry $cells {lset entry 1 [expr {[lindex $entry 1] - $least}]}]
+}
+
+proc unit_pitch {cell} {
+    return [expr {[cell_width $cell] + [setting unit_space]}]
+}
+
+proc chain_row_pitch {cell} {
+    return [expr {[cell_height $cell] + [setting chain_row_space]}]
+}
+
+proc chain_width {prefix leftward} {
+    set cell [cell_of [lindex [instances $prefix] 0]]
+    set grid [chain_grid [llength [instances $prefix]] $leftward]
+    set columns [expr {[max_of [lmap entry $grid {lindex $entry 1}]] + 1}]
+    return [expr {($columns - 1) * [unit_pitch $cell] + [cell_width $cell]}]
+}
+
+proc chain_height {prefix} {
+    set cell [cell_of [lindex [instances $prefix] 0]]
+    set rows [llength [chain_rows [llength [instances $prefix]]]]
+    return [expr {($rows - 1) * [chain_row_pitch $cell] + [cell_height $cell]}]
+}
+
+# Units from the origin of the top row's first column
+proc place_chain {prefix x y leftward} {
     set names [instances $prefix]
     set cell [cell_of [lindex $names 0]]
-    set per_row [expr {([llength $names] + [setting unit_rows] - 1) / [setting unit_rows]}]
-    if {$per_row % 2 == 0} {
-        error "a chain row of $per_row units would not end over the next row"
+    set grid [chain_grid [llength $names] $leftward]
+    foreach name $names entry $grid {
+        lassign $entry row column
+        place $name $cell [expr {$x + $column * [unit_pitch $cell]}] [expr {$y - $row * [chain_row_pitch $cell]}]
     }
-    foreach name $names index [lsearch -all $names *] {
-        set row [expr {$index / $per_row}]
-        set column [expr {$index % $per_row}]
-        if {($row % 2 == 1) != ($direction eq "left")} {
-            set column [expr {$per_row - 1 - $column}]
-        }
-        place $name $cell [expr {$x + $column * [setting unit_pitch]}] [expr {$y - $row * [setting chain_row_pitch]}]
-    }
+    dict set ::plan chain $prefix $grid
     return $names
 }
 
-proc chain_width {prefix} {
-    set names [instances $prefix]
-    lassign [shape [cell_of [lindex $names 0]] bbox] x0 - x1
-    set per_row [expr {([llength $names] + [setting unit_rows] - 1) / [setting unit_rows]}]
-    return [expr {($per_row - 1) * [setting unit_pitch] + $x1 - $x0}]
-}
-
-# Each unit enters at the top. In a row the links alternate bottom and top.
-proc wire_chain {names} {
-    set per_row [expr {([llength $names] + [setting unit_rows] - 1) / [setting unit_rows]}]
+# Each row's first unit enters at the top. In a row the links alternate
+# bottom and top; a row's last unit leaves at the bottom for the row below.
+proc wire_chain {prefix names} {
+    set grid [dict get $::plan chain $prefix]
     for {set index 0} {$index < [llength $names] - 1} {incr index} {
         set this [lindex $names $index]
         set next [lindex $names [expr {$index + 1}]]
-        if {($index + 1) % $per_row == 0} {
+        lassign [lindex $grid $index] row - order
+        if {[lindex $grid [expr {$index + 1}] 0] != $row} {
             set from [pin $this ends 0]
             set to [pin $next ends 1]
             rect metal1 [lindex $from 0] [lindex $to 1] [lindex $from 2] [lindex $from 3]
         } else {
-            set end [expr {$index % $per_row % 2}]
+            set end [expr {$order % 2}]
             set from [pin $this ends $end]
             set to [pin $next ends $end]
             rect metal1 [lindex $from 0] [lindex $from 1] [lindex $to 2] [lindex $to 3]
@@ -526,20 +719,30 @@ proc wire_chain {names} {
 
 # LO side
 
-# Terminations beside the quad under its base tracks, and the LO chain
-# above them beside the loads
+# Terminations beside both rings under the quad's base tracks, and the LO
+# chain above them beside the loads. The chain's last unit is at the left
+# end of its bottom row, and stands left of the terminations; a chain that
+# reaches down past their tops stands wholly left of them.
 proc place_lo_side {} {
     set space [setting space]
-    set edge [expr {[lindex [dict get $::plan quad ring] 0] - [setting tie_width] / 2 - $space}]
+    set half [expr {[setting tie_width] / 2}]
+    set ring [expr {min([lindex [dict get $::plan quad ring] 0], [lindex [dict get $::plan rf ring] 0])}]
+    set edge [expr {$ring - $half - $space}]
     set cell [cell_of rln]
     lassign [shape $cell ends] bottom top
     set y [expr {[lindex [dict get $::plan quad tracks] 1] - [setting track_pitch] - [centre_y $top]}]
     place rln $cell [lindex [origin_for $cell $edge 0 right] 0] $y
     place rlp $cell [lindex [origin_for $cell [expr {[lindex [bbox rln] 0] - $space}] 0 right] 0] $y
 
-    lassign [shape [cell_of rlo1] bbox] x0
-    set x [expr {$edge - [chain_width rlo] - $x0}]
-    dict set ::plan lo chain [place_chain rlo $x [dict get $::plan loads] right]
+    set unit [cell_of rlo1]
+    lassign [shape $unit bbox] x0 - - y1
+    set terminations [lindex [bbox rlp] 0]
+    set left [expr {min($edge - [chain_width rlo last], $terminations - $space - [cell_width $unit])}]
+    set chain_bottom [expr {[dict get $::plan loads] + $y1 - [chain_height rlo]}]
+    if {$chain_bottom < [lindex [bbox rlp] 3] + $space} {
+        set left [expr {min($left, $terminations - 2 * $space - [chain_width rlo last])}]
+    }
+    dict set ::plan lo chain [place_chain rlo [expr {$left - $x0}] [dict get $::plan loads] last]
 }
 
 # A termination pair: each top end out to its track and port, the bottom
@@ -558,6 +761,9 @@ proc wire_terminations {resistors nets tracks edge} {
     rect metal1 [expr {min($x0, $u0)}] $y0 [expr {max($x1, $u1)}] $y1
 }
 
+# The chain's last unit down to the far termination. A chain that stands
+# lower than that end goes under its own bottom row and up beside the
+# terminations.
 proc wire_lo_side {} {
     lassign [dict get $::plan quad tracks] upper lower
     set right [lindex [dict get $::plan quad box] 2]
@@ -569,33 +775,50 @@ proc wire_lo_side {} {
 
     # Chain from the supply down to blo
     set chain [dict get $::plan lo chain]
-    wire_chain $chain
+    wire_chain rlo $chain
     set first [pin [lindex $chain 0] ends 1]
     vwire metal1 [centre_x $first] [lindex $first 1] [dict get $::plan vdd]
     set last [pin [lindex $chain end] ends 0]
     set x [expr {[lindex $last 0] + 0.15}]
-    vwire metal1 $x [centre_y $far] [lindex $last 3]
-    hwire metal1 $x [lindex $far 0] [centre_y $far]
+    set y [centre_y $far]
+    if {[lindex $last 1] - [setting wide_space] - [setting wire] >= $y} {
+        vwire metal1 $x $y [lindex $last 3]
+        hwire metal1 $x [lindex $far 0] $y
+    } else {
+        set under [expr {[lindex [bbox [lindex $chain end]] 1] - 0.4}]
+        set beside [expr {[lindex [bbox rlp] 0] - [setting space]}]
+        vwire metal1 $x $under [lindex $last 3]
+        hwire metal1 $x $beside $under
+        vwire metal1 $beside $under $y
+        hwire metal1 $beside [lindex $far 0] $y
+    }
     dict set ::plan blo [list [expr {[lindex $near 2] - 0.3}] [centre_y $near]]
 }
 
 # RF side
 
 # Terminations beside the RF pair under its base tracks, and the RF chain
-# under them beside the bias source
+# under them beside the bias source. The brf riser climbs between the bias
+# source and the chain, clear of the ring's side, to the terminations'
+# joined bottom ends; where it passes them it turns back along that line.
 proc place_rf_side {} {
     set space [setting space]
-    set edge [expr {[lindex [dict get $::plan rf ring] 2] + [setting tie_width] / 2 + $space}]
+    set half [expr {[setting tie_width] / 2}]
+    set ring [lindex [dict get $::plan rf ring] 2]
+    set edge [expr {$ring + $half + $space}]
     set cell [cell_of rtn]
     lassign [shape $cell ends] bottom top
     set y [expr {[lindex [dict get $::plan rf tracks] 1] - [setting track_pitch] - [centre_y $top]}]
     place rtn $cell [lindex [origin_for $cell $edge 0 left] 0] $y
     place rtp $cell [lindex [origin_for $cell [expr {[lindex [bbox rtn] 2] + $space}] 0 left] 0] $y
 
+    set joined [expr {[lindex [pin rtn ends 0] 0] + 0.15}]
+    set riser [expr {max([lindex [bbox mbias] 2] + 0.3, $edge, $joined)}]
+    dict set ::plan rf riser $riser
     lassign [shape [cell_of rrf1] bbox] x0 - - y1
-    set x [expr {[lindex [bbox mbias] 2] + $space - $x0}]
+    set x [expr {max([lindex [bbox mbias] 2] + $space, $riser + [setting wire]) - $x0}]
     set y [expr {[lindex [bbox rtn] 1] - $space - $y1}]
-    dict set ::plan rf chain [place_chain rrf $x $y left]
+    dict set ::plan rf chain [place_chain rrf $x $y first]
 }
 
 proc wire_rf_side {} {
@@ -605,16 +828,18 @@ proc wire_rf_side {} {
     # Terminations, rfn on the lower track ending at the nearer one
     wire_terminations {rtp rtn} {rfp rfn} [list $upper $lower] $left
     set near [pin rtn ends 0]
+    set far [pin rtp ends 0]
 
     # Chain from blo down to brf
     set chain [dict get $::plan rf chain]
-    wire_chain $chain
+    wire_chain rrf $chain
     set first [pin [lindex $chain 0] ends 1]
     set last [pin [lindex $chain end] ends 0]
 
     # blo crosses between the rings, then comes down east of the chain
-    set channel [expr {[lindex [dict get $::plan rf ring] 3] + ([setting tie_width] + [setting ring_space]) / 2}]
-    set east [expr {[lindex $first 2] + 0.6}]
+    # and of the terminations
+    set channel [dict get $::plan channel]
+    set east [expr {max([lindex $first 2] + 0.6, [lindex [bbox rtp] 2] + [setting space])}]
     lassign [dict get $::plan blo] x y
     via $x $y metal1 metal2
     vwire metal2 $x $channel $y
@@ -623,35 +848,78 @@ proc wire_rf_side {} {
     hwire metal2 [centre_x $first] $east [centre_y $first]
     via [centre_x $first] [centre_y $first] metal1 metal2
 
-    # brf from the bias source under the chain to its end, and up to the
-    # terminations west of it
+    # brf from the bias source under the chain to its end, and up the
+    # riser to the terminations west of it. Where the chain stands lower
+    # than the top row's tie strip, brf first runs along that row to the
+    # riser, so that nothing on metal2 crosses the lower tie strips beside
+    # the ring.
     lassign [dict get $::plan mirror brf] x y
-    set south [expr {[lindex [bbox [lindex $chain end]] 1] - 0.4}]
-    set riser [expr {[lindex [bbox mbias] 2] + 0.3}]
+    set south [expr {min([lindex [bbox [lindex $chain end]] 1] - 0.4, $y)}]
+    set riser [dict get $::plan rf riser]
+    if {$south < [lindex [dict get $::plan mirror ties] end]} {
+        hwire metal2 $x $riser $y
+        set x $riser
+    }
     vwire metal2 $x $south $y
     hwire metal2 $x [centre_x $last] $south
     vwire metal2 [centre_x $last] $south [centre_y $last]
     via [centre_x $last] [centre_y $last] metal1 metal2
     vwire metal2 $riser $south [centre_y $near]
-    via $riser [centre_y $near] metal1 metal2
+    set joint [expr {min($riser, [lindex $far 2] - 0.15)}]
+    if {$joint < $riser} {
+        hwire metal2 $joint $riser [centre_y $near]
+    }
+    via $joint [centre_y $near] metal1 metal2
 }
 
 # Ground and supply
 
-# The rings meet across the channel between them, and reach both tie
-# strips under the mirror on metal3 down their sides.
+# The rings meet across the channel between them, and reach every tie strip
+# under the mirror on metal3 down the RF ring's sides. A strip short of a
+# side grows out to it. Where the ibias riser crosses a strip near the left
+# side, the cut moves out past the riser on a metal3 stub.
 proc wire_ground {} {
     lassign [dict get $::plan rf ring] left bottom right top
-    set quad [lindex [dict get $::plan quad ring] 1]
-    lassign [dict get $::plan mirror ties] first second
-    foreach x [list $left $right] {
-        vwire metal1 $x $top $quad [setting tie_width]
-        foreach y [list $bottom $second $first] {
-            via $x $y metal1 metal3
-        }
-        vwire metal3 $x $first $bottom
+    lassign [dict get $::plan quad ring] quad_left quad_bottom quad_right
+    set half [expr {[setting tie_width] / 2}]
+    set links [list [expr {max($left, $quad_left)}] [expr {min($right, $quad_right)}]]
+    foreach x $links {
+        vwire metal1 $x $top $quad_bottom [setting tie_width]
     }
-    port vss metal1 $left [expr {($top + $quad) / 2}]
+
+    lassign [dict get $::plan mirror ibias] riser low high
+    set clear [expr {[setting wire] / 2 + [setting metal_space] + [setting pad] / 2}]
+    set ties [dict get $::plan mirror ties]
+    set cuts {}
+    foreach y $ties {
+        set cut $left
+        if {$y > $low && $y < $high && abs($cut - $riser) < $clear} {
+            set cut [expr {$riser - $clear}]
+        }
+        lappend cuts $cut
+    }
+    foreach strip [dict get $::plan mirror strips] cut $cuts {
+        lassign $strip x0 x1 y
+        set from [expr {min($x0, $left - $half, $cut - $half)}]
+        set to [expr {max($x1, $right + $half)}]
+        if {$from < $x0 || $to > $x1} {
+            tie_strip $from $to $y
+        }
+    }
+    foreach x [list $left $right] {
+        via $x $bottom metal1 metal3
+        foreach y $ties cut $cuts {
+            if {$x == $right} {
+                set cut $right
+            }
+            via $cut $y metal1 metal3
+            if {$cut != $x} {
+                hwire metal3 $cut $x $y
+            }
+        }
+        vwire metal3 $x [lindex $ties 0] $bottom
+    }
+    port vss metal1 [lindex $links 0] [expr {($top + $quad_bottom) / 2}]
 }
 
 proc wire_supply {} {
@@ -664,8 +932,16 @@ proc wire_supply {} {
 
 # Build
 
+# Magic's load looks for NAME.mag. On a first build it finds none, says
+# "Cell NAME couldn't be read" and makes an empty cell; a stale file would
+# be read and drawn over. The cell is made empty in memory first, which load
+# then takes as it is.
 proc build {} {
+    if {![regexp {^[a-z][a-z0-9_]*$} [setting top]]} {
+        error "'[setting top]' is no cell name: lower case letters, digits and _"
+    }
     read_devices
+    cellname create [setting top]
     load [setting top]
 
     place_mirror

@@ -1,0 +1,18 @@
+# Range case: every size at the greatest value that the drawable rule accepts.
+# Lengths in um. A replica is a chain of load-resistor units in series.
+
+set sizes {
+    q1 {nx 10}
+    q2 {nx 10}
+    q3 {nx 10}
+    q4 {nx 10}
+    q5 {nx 10}
+    q6 {nx 10}
+    load {w 2.0 l 4.0}
+    degeneration {w 10.0 l 2.0}
+    rf_termination {w 10.0 l 2.0}
+    lo_termination {w 10.0 l 2.0}
+    lo_replica {units 40}
+    rf_replica {units 40}
+    mirror {w 10.0 l 4.0 reference 8 tail 100 bias 8}
+}

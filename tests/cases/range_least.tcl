@@ -1,0 +1,18 @@
+# Range case: every size at the least value that the drawable rule accepts.
+# Lengths in um. A replica is a chain of load-resistor units in series.
+
+set sizes {
+    q1 {nx 1}
+    q2 {nx 1}
+    q3 {nx 1}
+    q4 {nx 1}
+    q5 {nx 1}
+    q6 {nx 1}
+    load {w 0.5 l 0.5}
+    degeneration {w 0.5 l 0.5}
+    rf_termination {w 0.5 l 0.5}
+    lo_termination {w 0.5 l 0.5}
+    lo_replica {units 1}
+    rf_replica {units 1}
+    mirror {w 0.3 l 1.0 reference 1 tail 1 bias 1}
+}

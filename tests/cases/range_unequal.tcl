@@ -1,0 +1,20 @@
+# Range case: unequal transistors in both rows, and a LO chain of 39 of the tallest load units that reaches below the tops of the tallest LO terminations.
+# Lengths in um. A replica is a chain of load-resistor units in series.
+# The chain then stands wholly left of the terminations and reaches the far one
+# under its own bottom row; the RF pair at Nx 5 puts the ring's side over the ibias riser.
+
+set sizes {
+    q1 {nx 5}
+    q2 {nx 10}
+    q3 {nx 1}
+    q4 {nx 2}
+    q5 {nx 1}
+    q6 {nx 3}
+    load {w 2.0 l 4.0}
+    degeneration {w 4.0 l 0.5}
+    rf_termination {w 4.0 l 0.5}
+    lo_termination {w 0.5 l 2.0}
+    lo_replica {units 39}
+    rf_replica {units 39}
+    mirror {w 5.0 l 1.0 reference 1 tail 40 bias 2}
+}

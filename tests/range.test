@@ -1,0 +1,157 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set ::auto_path [linsert $::auto_path 0 [file join $root lib]]
+package require gonmix::sizes
+
+# The range cells of the sign-off configuration are drawn from these cases.
+# These tests hold each case to the drawable rule, so that a changed range
+# can't leave a range cell short of the ends it was written for.
+
+proc range_sizes {name} {
+    return [::gonmix::sizes::read [file join $::root tests cases range_$name.tcl]]
+}
+
+# Keys that are not at the given end of their range
+proc off_end {sizes end} {
+    set found {}
+    foreach {entry key range} [::gonmix::drawable::ranges] {
+        lassign $range kind least greatest
+        set wanted [expr {$end eq "least" ? $least : $greatest}]
+        if {abs([dict get $sizes $entry $key] - $wanted) > 1e-9} {
+            lappend found "$entry $key"
+        }
+    }
+    return $found
+}
+
+proc range_end {entry key end} {
+    lassign [::gonmix::drawable::range $entry $key] kind least greatest
+    return [expr {$end eq "least" ? $least : $greatest}]
+}
+
+# One replica count even and the other odd
+proc mixed_parity {sizes} {
+    set lo [dict get $sizes lo_replica units]
+    set rf [dict get $sizes rf_replica units]
+    return [expr {$lo % 2 != $rf % 2}]
+}
+
+# Finger counts of the tail's parts, as layout/devices.py draws them
+proc tail_parts {sizes_path} {
+    close [file tempfile folder gonmix_range]
+    file delete $folder
+    file mkdir $folder
+    set table [file join $folder devices.tcl]
+    set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    set status [catch {
+        exec -ignorestderr env KLAYOUT_PATH=$klayout_path TCLLIBPATH=[file join $::root lib] \
+            klayout -zz -r [file join $::root layout devices.py] \
+            -rd sizes=$sizes_path -rd output=[file join $folder devices.gds] -rd table=$table 2>@1
+    } message]
+    if {!$status} {
+        set status [catch {
+            source $table
+            lmap cell [dict get $devices instances mtail] {
+                if {![regexp {_ng([0-9]+)$} $cell -> fingers]} {
+                    error "no finger count in the cell name $cell"
+                }
+                set fingers
+            }
+        } message]
+    }
+    file delete -force $folder
+    if {$status} {
+        return -code error $message
+    }
+    return $message
+}
+
+test range-least {every key of range_least is at its least} -body {
+    off_end [range_sizes least] least
+} -result {}
+
+test range-greatest {every key of range_greatest is at its greatest} -body {
+    off_end [range_sizes greatest] greatest
+} -result {}
+
+test range-least-step-inside {a key one grid step inside its least is found} -body {
+    set sizes [range_sizes least]
+    dict set sizes mirror w 0.31
+    dict set sizes lo_replica units 2
+    off_end $sizes least
+} -result {{lo_replica units} {mirror w}}
+
+test range-greatest-step-inside {a key one grid step inside its greatest is found} -body {
+    set sizes [range_sizes greatest]
+    dict set sizes degeneration l 1.995
+    dict set sizes mirror tail 99
+    off_end $sizes greatest
+} -result {{degeneration l} {mirror tail}}
+
+test range-mixed-pair {range_mixed has the smallest pair under the widest degeneration} -body {
+    set sizes [range_sizes mixed]
+    list [expr {[dict get $sizes q1 nx] == [range_end q1 nx least]}] \
+        [expr {[dict get $sizes q2 nx] == [range_end q2 nx least]}] \
+        [expr {[dict get $sizes degeneration w] == [range_end degeneration w greatest]}]
+} -result {1 1 1}
+
+test range-mixed-replicas {range_mixed has one even and one odd replica chain} -body {
+    mixed_parity [range_sizes mixed]
+} -result 1
+
+test range-parity-orders {an even and an odd chain count in either order, never two alike} -body {
+    set sizes [range_sizes mixed]
+    lmap {lo rf} {24 23 23 24 24 22 23 21} {
+        dict set sizes lo_replica units $lo
+        dict set sizes rf_replica units $rf
+        mixed_parity $sizes
+    }
+} -result {1 1 0 0}
+
+test range-mixed-tail {range_mixed has a tail that is drawn in unequal parts} -body {
+    set parts [tail_parts [file join $root tests cases range_mixed.tcl]]
+    list [expr {[llength $parts] > 1}] [expr {[tcl::mathfunc::max {*}$parts] > [tcl::mathfunc::min {*}$parts]}] \
+        [tcl::mathop::+ {*}$parts] [dict get [range_sizes mixed] mirror tail]
+} -result {1 1 67 67}
+
+test range-missing {a missing range case stops the test} -body {
+    range_sizes absent
+} -returnCodes error -match glob -result {*cannot read the sizes file}
+
+test range-garbled {a garbled sizes file stops the tail count} -body {
+    tail_parts [file join $root tests cases sizes_garbled.tcl]
+} -returnCodes error -match glob -result {*garbled*}
+
+# Every case is a cell that the Makefile builds and sign-off checks
+test range-cells {each range case has its cell in signoff/mixer.toml} -body {
+    set channel [open [file join $root signoff mixer.toml] r]
+    set configuration [read $channel]
+    close $channel
+    set missing {}
+    foreach path [lsort [glob [file join $root tests cases range_*.tcl]]] {
+        set cell mixer_[file rootname [file tail $path]]
+        set entry [join [list "name = \"$cell\"" "layout = \"build/$cell/$cell.gds\"" \
+            "schematic = \"build/$cell/$cell.spice\""] \n]
+        if {[string first $entry $configuration] < 0} {
+            lappend missing $cell
+        }
+    }
+    set missing
+} -result {}
+
+test range-first-line {each range case says what it is on its first line} -body {
+    set unsaid {}
+    foreach path [lsort [glob [file join $root tests cases range_*.tcl]]] {
+        set channel [open $path r]
+        gets $channel line
+        close $channel
+        if {![string match {# Range case: *} $line]} {
+            lappend unsaid [file tail $path]
+        }
+    }
+    set unsaid
+} -result {}
+
+cleanupTests
