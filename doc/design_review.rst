@@ -2,14 +2,12 @@ Design review
 =============
 
 The architecture's design review found twelve ways in which the plan could
-fail (R1 to R12), and a second review of the plan added four cases (S1 to
-S4). This table keeps each of them with the fix that the project made and
-the test or run that covers it. Where the covering part is not built yet,
-the row names the part and its row in ``signoff/pending``.
-
-Schematic figures below come from ``signoff sim signoff/mixer.toml conv
---schematic`` and ``signoff sim signoff/mixer.toml idle --schematic`` on the
-first cut (``designs/mixer/sizes.tcl`` as committed with this table).
+fail (R1 to R12), a second review of the plan added four cases (S1 to S4),
+and a review of the sizing path added five more (T1 to T5). These tables
+keep each of them with the fix that the project made and the test or run
+that covers it. Where the covering part is not built yet, the row names the
+part and its row in ``signoff/pending``. Each figure names the run that
+made it.
 
 Findings of the design review
 -----------------------------
@@ -41,14 +39,22 @@ Findings of the design review
        degeneration under the kit's 0.5 um minimum length, which the PCell
        silently redrew.
      - high
-     - Terminations are rppd 4 um x 0.5 um (49.9 ohm), every rppd is at
-       least 0.5 um in w and l, the sizes reader refuses anything smaller,
-       and ``layout/devices.py`` stops on any PCell message and on a drawn
-       parameter that differs from the one asked for.
-     - ``tests/netlist.test`` (``sizes_rppd_short``, 0.49 um, must fail;
-       ``sizes_at_limits`` must pass). ``tests/layout.test`` runs
-       ``layout/devices.py`` on an illegal size, which must fail. The
-       process file's drawable ranges come with ``gonmix characterise``
+     - Terminations are rppd 4 um x 0.5 um (49.9 ohm). The drawable rule
+       ``lib/gonmix/drawable.tcl`` holds every rppd at 0.5 um or more in w
+       and l, and the sizes reader refuses anything smaller before a view
+       is written. ``layout/devices.py`` stops on any PCell message, on a
+       parameter that the PCell does not know or keeps otherwise, and on a
+       drawn sg13_hv_nmos whose gate length or finger width differs from
+       the one asked for, because the kit's PCell snaps both without a
+       message.
+     - ``tests/sizes.test`` (0.49 um must fail) and ``tests/drawable.test``
+       (each edge of each range, and the rule against the kit's PCell
+       limits). ``tests/layout.test`` runs ``layout/devices.py`` on patched
+       copies of the rule that let a bad size through:
+       ``layout-devices-pcell-message`` (rppd l 0.49 um),
+       ``layout-devices-unknown-key``, ``layout-devices-gate-snapped`` and
+       ``layout-devices-finger-snapped``. The process file's drawable
+       ranges come with ``gonmix characterise``
        (``gonmix:process:characterise``).
    * - R3
      - Search, datasheet, twelve compression steps, Monte Carlo and both
@@ -103,8 +109,11 @@ Findings of the design review
      - The locked ``mixer:*`` row never has to go, so a met row that is
        missed again only ends OPEN.
      - medium
-     - ``signoff/pending`` holds one row per failing item, with its figure,
-       from the first whole run. No ``mixer:*`` row is kept.
+     - ``signoff/pending`` holds one row per failing item from the first
+       whole run, and no ``mixer:*`` row is kept. A failing item that has a
+       figure gives it in its row. The two open rows of the specification,
+       input_p1db and hbt_vce, have no figure yet because their bench is
+       not built, and their rows say so.
      - The whole ``signoff run`` in ``make check`` on every landing.
    * - R8
      - With no passing candidate the search kept nothing.
@@ -116,8 +125,9 @@ Findings of the design review
      - A DFT over the record from t = 0 read 7.1 uV of start-up spill at
        24 GHz.
      - medium
-     - Every bench simulates 50 ns and ``benches/dft.tcl`` keeps the last
-       40 ns.
+     - Every bench drops its start-up before the record that
+       ``benches/dft.tcl`` sets and keeps, and a test holds each deck's
+       tran line to it.
      - ``tests/dft.test``, a record with a start-up step before the window.
    * - R10
      - A supply-fed ladder and a short mirror put the supply current at
@@ -194,3 +204,93 @@ Cases of the second review
        chain of unequal impedances tested against a direct noise
        calculation.
      - ``gonmix:cascade:friis``.
+
+Cases of the review of the sizing path
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - resolution
+     - covered by
+   * - T1
+     - The layout drew some accepted sizes wrongly or not at all. The
+       mirror placed two copies of the tail's first part whatever the part
+       count, chains of 20, 23, 24 or 27 units were refused, a wide
+       degeneration resistor at a small pair shorted e1 to e2, and a
+       5.005 um finger passed the sizes reader but not the device script.
+     - high
+     - Fixed. The drawable rule ``lib/gonmix/drawable.tcl`` gives every
+       sizes key its range and grid, and the sizes reader applies it, so
+       the 5.005 um finger is refused before either view is written.
+       ``layout/devices.py`` reads its rows through the same reader, and
+       the build copies the netlist to ``cells/`` only after the layout is
+       drawn. The layout script places every part that the device table
+       lists, one mirror row per tail part, draws chains of any count in
+       rows of odd length, and spaces the pair, loads, terminations and
+       chains from their cells' boxes. The shortest check was the present
+       sign-off on the range cells drawn by the old script: it could not
+       draw three of them (a chain row of even length), and the fourth, every
+       key at its least, failed DRC and LVS with rfp shorted to rfn. In scratch copies of the new
+       script, a pair kept at the transistor pitch failed LVS with e1
+       merged into e2, and every tail row given the first part's cell
+       failed LVS on the tail width (340 um against 335 um).
+     - Four range cells from ``tests/cases/range_*.tcl`` (every key at its
+       least, every key at its greatest, the Nx 1 pair under a 10 um
+       degeneration with chains of 24 and 23 units and a tail of 67
+       fingers in two unequal rows, and unequal transistors in both rows
+       with an LO chain of 39 of the tallest load units) are built by ``make build`` and listed in
+       ``signoff/mixer.toml``, so every ``signoff run`` holds them to DRC
+       and LVS. The plan asks for a configuration of their own; a
+       configuration must include the locked limits of its own name, and
+       only ``mixer.limits.toml`` is locked, so they stand in the core's.
+       ``tests/range.test`` holds each case to the ends of the rule, and
+       ``tests/sizes.test`` and ``tests/drawable.test`` hold the reader to
+       every edge. The search's use of the rule is in the search row
+       (``gonmix:sizing:search``).
+   * - T2
+     - The breakdown guard is a specification key, so ``vce_max 1.5`` would
+       be taken and the best-margin fallback could keep a candidate over
+       1.2 V.
+     - high
+     - Not built yet. Neither the specification reader nor the search
+       exists (``lib/gonmix`` holds the drawable rule, the sizes reader and
+       the netlist writer only). The rule is in the reasons of the theory
+       row (the reader refuses ``vce_max`` above 1.2 V) and of the search
+       row (a candidate over 1.2 V at any corner is dropped before ranking,
+       and with none left nothing is written and the bound is printed).
+     - ``gonmix:sizing:theory`` and ``gonmix:sizing:search``.
+   * - T3
+     - The keep decision ran finalists only at the screening corners, so
+       the 40 mismatch samples and slow_cold were never judged before the
+       area choice.
+     - high
+     - Not built yet. The rule is in the reason of the search row:
+       screening at tt, slow_hot, fast_cold and slow_cold, and every
+       extracted finalist runs all seven corners and the 40 idle samples
+       before the area choice.
+     - ``gonmix:sizing:search``.
+   * - T4
+     - An idle record of 5 ns holds whole LO periods only on a 200 MHz
+       grid, so an LO of 24.1 GHz would void every idle run.
+     - medium
+     - Not built yet in the reader. The idle bench today keeps 40 ns, on
+       which an LO of 24.1 GHz or 24.125 GHz completes whole periods; a DFT
+       case reads the idle figures at both. The rule for the reader (each
+       bench's record from the specification's frequencies, 40 ns for
+       conv, compression and two-tone, the shortest record of at least 5 ns
+       of whole LO periods for idle, and a test at both LO frequencies) is
+       in the reason of the theory row.
+     - ``tests/dft.test`` (``dft-post-idle-lo-24.1e9`` and ``dft-post-idle-lo-24.125e9``). ``gonmix:sizing:theory``.
+   * - T5
+     - Sizing another specification would overwrite the signed-off block.
+     - medium
+     - Not built yet. The rule is in the reason of the search row: the
+       outputs of ``gonmix size SPEC`` go under ``build/designs/NAME/``, and
+       ``designs/mixer/`` is written only from a specification whose
+       limits equal the locked table, with a test.
+     - ``gonmix:sizing:search``.

@@ -103,8 +103,8 @@ sits in the middle in the order q3 q4 q6 q5, so that ifp and ifn see the
 same wiring, with the RF pair below it and the loads above. Each HBT group
 has a closed ptap ring tied to vss. The LO termination and its bias chain
 are on the left, the RF termination and its chain on the right, and the
-mirror runs in two rows along the bottom, the tail drawn as two parts of 34
-fingers. Sign-off gives the core's area as 3774.4 um2 against the 20000 um2
+mirror runs along the bottom in one row for each part of the tail, here two
+parts of 34 fingers. Sign-off gives the core's area as 3774.4 um2 against the 20000 um2
 of the core_area row (``mixer_core.area_um2`` from ``signoff run
 signoff/mixer.toml --only lvs`` on commit ``b8b2f27``). It gives no width or
 height. The area is that of the bounding box of the GDS over all layers,
@@ -115,6 +115,13 @@ Each RF emitter reaches its degeneration resistor over a metal3 plate as
 wide as the resistor, and a metal2 and metal3 plate joins the two resistors'
 lower ends, with cuts along the whole resistor ends. The tail therefore adds
 little to the differential degeneration (see Wire resistance below).
+
+The same scripts draw any size that the drawable rule
+``lib/gonmix/drawable.tcl`` accepts. Every pitch comes from the cells'
+boxes, a wide MOS is split into the fewest rows of at most 50 um, and a
+chain of any count is laid in rows of odd length. Four range cells, drawn
+from ``tests/cases/range_*.tcl`` at the ends of the rule, are checked for
+DRC and LVS in every sign-off run beside the core.
 
 The extracted capacitance of each differential net, coupling included, is
 matched between its two sides to within 0.4 fF. The table comes from
