@@ -19,25 +19,52 @@ every row of the specification on the extracted netlist. Only a last line of
 `SIGNOFF PASS` from `signoff run signoff/mixer.toml` is signed off. `SIGNOFF
 OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands cover the work.
+## Commands
 
-| command | what it does |
-|---|---|
-| `make design` | builds the design's views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds` |
-| `make check` | the tests, exactly what CI runs: build, `tclsh tests/all.tcl`, the whole `signoff run signoff/mixer.toml`, then prints `signoff/pending` |
+| command | what it does | time on 2 cores |
+|---|---|---|
+| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/range/` | 16 s |
+| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 61 s |
+| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 38 min |
 
-`make build` rebuilds every netlist and layout from source. CI runs `.ci/run`,
-which installs what is missing and calls `make check`.
+CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
+calls `make check`. The times above come from the run that the document
+titled "CI budget" gives, with the time of each stage.
+
+The build writes both views of a cell in `build/` first and copies the
+netlist to `cells/` only after the layout has been drawn, so a size that
+either step refuses leaves the committed netlist as it was.
+
+## Environment
+
+The Makefile sets what the tools need, so that `make` alone works.
+
+| variable | value | used by |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` unless set | KLayout, Magic, the tests |
+| `PDK` | `ihp-sg13g2` | ngspice's kit set-up |
+| `PYTHON_EXE` | `/opt/eda/bin/python3` unless set | the kit's KLayout scripts |
+| `TCLLIBPATH` | the tree's `lib/` | any tclsh that loads the `gonmix` package |
+
+The tests, the netlist writer and the device script find `lib/` from their
+own path, so they also run outside make once `PDK_ROOT` is set.
+
+```
+export PDK_ROOT=/opt/pdk
+tclsh tests/all.tcl                      # every test file
+tclsh tests/all.tcl -file sizes.test     # one file
+tclsh lib/gonmix/netlist.tcl designs/mixer/sizes.tcl /tmp/mixer_core.spice
+```
 
 ## Layout of the tree
 
 | folder | holds |
 |---|---|
 | `designs/mixer/` | the sizes of the core |
-| `lib/gonmix/` | the Tcl package, one file a step |
+| `lib/gonmix/` | the Tcl package, one file a step: the drawable rule, the sizes reader, the netlist writer |
 | `cells/` | the netlist written from the sizes |
 | `layout/` | the device script (KLayout) and the core's layout script (Magic) |
 | `benches/` | the ngspice benches and their post script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the Tcl unit tests, with our inputs in `tests/cases/` |
-| `doc/` | the design review, the CI budget and the core's figures |
+| `tests/` | the Tcl unit tests, with our inputs in `tests/cases/`, among them the sizes files of the range cells |
+| `doc/` | the design review, the CI budget and the core's figures, with the configurations and scripts of the runs behind them in `doc/runs/` |
