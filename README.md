@@ -23,7 +23,7 @@ OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does | time on 2 cores |
 |---|---|---|
-| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/range/` | 16 s |
+| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 16 s |
 | `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 61 s |
 | `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 38 min |
 
