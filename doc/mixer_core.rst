@@ -116,12 +116,13 @@ wide as the resistor, and a metal2 and metal3 plate joins the two resistors'
 lower ends, with cuts along the whole resistor ends. The tail therefore adds
 little to the differential degeneration (see Wire resistance below).
 
-The same scripts draw any size that the drawable rule
+The same scripts take every size that the drawable rule
 ``lib/gonmix/drawable.tcl`` accepts. Every pitch comes from the cells'
 boxes, a wide MOS is split into the fewest rows of at most 50 um, and a
-chain of any count is laid in rows of odd length. Four range cells, drawn
-from ``tests/cases/range_*.tcl`` at the ends of the rule, are checked for
-DRC and LVS in every sign-off run beside the core.
+chain of any count is laid in rows of odd length. What holds them to the
+rule is four range cells, drawn from ``tests/cases/range_*.tcl`` at the
+ends of the rule and checked for DRC and LVS in every sign-off run beside
+the core. Sizes between those ends are not all drawn.
 
 The extracted capacitance of each differential net, coupling included, is
 matched between its two sides to within 0.4 fF. The table comes from

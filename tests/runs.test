@@ -161,4 +161,34 @@ test runs-leakage-garbled {a garbled leakage value fails} -body {
     ::runs::leakage::main [list [samples {{lo_leak_dbm = -5O}}] 1]
 } -returnCodes error -match glob -result {unparsed line*}
 
+# KLU study
+
+# A scratch project root holding a signoff idle deck, or none
+proc klu_root {deck} {
+    close [file tempfile root gonmix_klu]
+    file delete $root
+    set folder [file join $root build signoff mixer spec idle tt]
+    file mkdir $folder
+    if {$deck ne ""} {
+        set channel [open [file join $folder run.sp] w]
+        puts $channel $deck
+        close $channel
+    }
+    return $root
+}
+
+proc run_klu {root} {
+    set status [catch {exec bash -c "cd [list $root] && bash [list [file join $::here klu.sh]]"} message]
+    file delete -force $root
+    return [list $status $message]
+}
+
+test runs-klu-no-deck {the KLU study fails without a signoff deck} -body {
+    run_klu [klu_root ""]
+} -match glob -result {1 {klu: no build/signoff/mixer/spec/idle/tt/run.sp; run signoff first*}}
+
+test runs-klu-no-option {the KLU study fails on a deck without the KLU option line} -body {
+    run_klu [klu_root "* idle\n.option method=gear\n.end"]
+} -match glob -result {1 {klu: * has no KLU option line*}}
+
 cleanupTests
