@@ -7,7 +7,7 @@ export TCLLIBPATH = $(CURDIR)/lib
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: design build view test signoff check clean
+.PHONY: design build view test signoff check reference clean
 
 design: build
 
@@ -48,6 +48,21 @@ check: build
 	tclsh tests/all.tcl
 	signoff run signoff/mixer.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Reference run, outside CI
+# Each bench at tt and at two mismatch samples, once as it stands and once
+# with the reference record and method of benches/dft.tcl, then each figure
+# beside the other. signoff sim exits non-zero when a row is missed, which
+# is no concern here. The comparison fails on any figure missing or beyond
+# its bound.
+reference: build
+	rm -rf build/reference
+	tclsh benches/reference.tcl decks build/reference/decks
+	-signoff sim benches/reference.toml conv idle --corner tt --samples 2 -j 2 \
+		--out build/reference/fast
+	-signoff sim benches/reference.toml conv idle --corner tt --samples 2 -j 2 \
+		--out build/reference/reference -D decks=build/reference/decks -D record=reference
+	tclsh benches/reference.tcl compare build/reference/fast/spec build/reference/reference/spec
 
 clean:
 	rm -rf build

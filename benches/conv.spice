@@ -46,14 +46,20 @@ cloadp ifp 0 {cload}
 cloadn ifn 0 {cload}
 
 * KLU, see CI budget, section Levers
-.option method=gear klu
+* Trap, which the maximum step of the record needs
+.option method=trap klu
 
 * Record and sample grid as set in benches/dft.tcl
+* linearize interpolates to first order. Here it only makes the uniform
+* time scale of a new plot, and interpolate() resamples each raw vector
+* onto it to third order.
 .control
-tran 0.5p 50n 10n 1p
-linearize v(ifp) v(ifn) v(rfp) v(rfn)
-let vif = v(ifp) - v(ifn)
-let vrf = v(rfp) - v(rfn)
+tran 0.5p 43n 3n 3p
+set polydegree = 3
+set original = $curplot
+linearize v(ifp)
+let vif = interpolate({$original}.v(ifp)) - interpolate({$original}.v(ifn))
+let vrf = interpolate({$original}.v(rfp)) - interpolate({$original}.v(rfn))
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat vif vrf

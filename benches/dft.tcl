@@ -1,10 +1,20 @@
 namespace eval ::gonmix::dft {
-    # Record of every bench
-    # The tran line of each deck repeats these three values, and dft.test
-    # holds them equal.
-    variable stop 50e-9
-    variable record 40e-9
-    variable step 0.5e-12
+    # Record of each bench
+    # Each deck's tran line is step, settle + record, settle and the
+    # maximum step, and its integration method stands in its option line.
+    # dft.test holds the decks to this table. Gear damps the 24 GHz lines
+    # at these maximum steps, so they need trap. Idle's small leakage line
+    # needs 1 ps where conv's gain holds at 3 ps (CI budget, section
+    # Levers).
+    variable benches {
+        conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 3e-12 method trap}
+        idle {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
+    }
+
+    # Record of the reference run, which benches/reference.tcl writes into
+    # a copy of each deck. It is the benches' record before they were
+    # shortened, at the output step.
+    variable reference {settle 10e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
 
     # IF offsets of the conv comb after its first line at frf - flo
     variable comb_offsets {0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
@@ -17,6 +27,82 @@ namespace eval ::gonmix::dft {
 
 proc ::gonmix::dft::fail {message} {
     return -code error -errorcode {GONMIX DFT} $message
+}
+
+# Records
+
+# An entry of the table, whole and on its own step grid
+proc ::gonmix::dft::check_record {bench entry} {
+    variable number
+    if {[catch {dict size $entry} size] || 2 * $size != [llength $entry]} {
+        fail "the record of $bench is no list of keys and values: $entry"
+    }
+    set keys {settle record step maximum_step method}
+    dict for {key value} $entry {
+        if {$key ni $keys} {
+            fail "the record of $bench has an unknown key $key"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $entry $key]} {
+            fail "the record of $bench has no $key"
+        }
+    }
+    foreach key {settle record step maximum_step} {
+        set value [dict get $entry $key]
+        if {![regexp $number $value] || !($value > 0) || $value > 1e300} {
+            fail "the $key of $bench is '$value', not a positive number"
+        }
+    }
+    set method [dict get $entry method]
+    if {$method ni {trap gear}} {
+        fail "the method of $bench is '$method', not trap or gear"
+    }
+    set step [dict get $entry step]
+    foreach key {settle record} {
+        set value [dict get $entry $key]
+        set steps [expr {$value / $step}]
+        if {abs($steps - round($steps)) > 0.01} {
+            fail "the $key of $bench, [format %.9g $value] s, is no whole number of [format %.9g $step] s steps"
+        }
+    }
+    return $entry
+}
+
+proc ::gonmix::dft::record_of {bench} {
+    variable benches
+    if {[catch {dict size $benches} size] || 2 * $size != [llength $benches]} {
+        fail "the table of records is no list of benches and records"
+    }
+    if {![dict exists $benches $bench]} {
+        fail "no record of bench $bench in the table"
+    }
+    return [check_record $bench [dict get $benches $bench]]
+}
+
+# Every tone that conv drives or reads, RF and LO first, then the IF lines
+proc ::gonmix::dft::conv_tones {frf flo} {
+    variable comb_offsets
+    set tones [list $frf $flo]
+    foreach offset $comb_offsets {
+        lappend tones [expr {$flo + $offset}]
+    }
+    return [list {*}$tones [expr {$frf - $flo}] {*}$comb_offsets]
+}
+
+# A tone that makes no whole number of periods in the record leaks into
+# every bin, so such a record is refused before any figure is read.
+proc ::gonmix::dft::coherent {record tones} {
+    foreach frequency $tones {
+        if {!($frequency > 0)} {
+            fail "[format %.9g $frequency] Hz is no tone"
+        }
+        set periods [expr {$frequency * $record}]
+        if {abs($periods - round($periods)) > 1e-6} {
+            fail [format "the %.9g ns record holds %.12g periods of %.12g GHz" \
+                [expr {$record * 1e9}] $periods [expr {$frequency / 1e9}]]
+        }
+    }
 }
 
 # A wrdata file written with wr_singlescale and wr_vecnames holds a header
@@ -79,13 +165,7 @@ proc ::gonmix::dft::read_waveform {path} {
 # Keeps the samples of [stop - record, stop) and checks that they are N
 # uniform samples of that record. The end point, where the file has it, is
 # dropped. The result holds N, dt and the kept columns other than time.
-proc ::gonmix::dft::window {waveform {record {}} {stop {}}} {
-    if {$record eq {}} {
-        set record $::gonmix::dft::record
-    }
-    if {$stop eq {}} {
-        set stop $::gonmix::dft::stop
-    }
+proc ::gonmix::dft::window {waveform record stop} {
     set time [dict get $waveform time]
     set count [llength $time]
     if {$count < 2} {
@@ -319,43 +399,56 @@ proc ::gonmix::dft::report {name script} {
     return 1
 }
 
-proc ::gonmix::dft::post {bench folder} {
-    switch -- $bench {
-        conv {
-            set kept [window [read_waveform [file join $folder conv.dat]]]
-            set frf [parameter frf]
-            set flo [parameter flo]
-            set passed [report gain_db {gain_db $kept $frf $flo}]
-            if {[catch {if_bandwidth [comb_gains $kept $frf $flo]} result]} {
-                puts stderr "dft: if_bw_ghz: $result"
-                return 0
-            }
-            lassign $result bandwidth bound
-            puts [format "if_bw_ghz = %.6g" [expr {$bandwidth / 1e9}]]
-            if {$bound} {
-                puts [format "note: if_bw_ghz is a lower bound, the gain at the top line (%g GHz) is still within 3 dB" [expr {$bandwidth / 1e9}]]
-            }
-            return $passed
-        }
-        idle {
-            set kept [window [read_waveform [file join $folder idle.dat]]]
-            set flo [parameter flo]
-            set rload [parameter rload_diff]
-            set passed [report idd_ma {idd_ma $kept}]
-            return [expr {[report lo_leak_dbm {lo_leak_dbm $kept $flo $rload}] && $passed}]
-        }
-        default {
-            fail "no bench $bench: conv or idle"
-        }
+# The entry, where given, stands in for the bench's entry of the table.
+proc ::gonmix::dft::post {bench folder {entry {}}} {
+    if {$bench ni {conv idle}} {
+        fail "no bench $bench: conv or idle"
     }
+    if {$entry eq {}} {
+        set entry [record_of $bench]
+    } else {
+        set entry [check_record $bench $entry]
+    }
+    set record [dict get $entry record]
+    set stop [expr {[dict get $entry settle] + $record}]
+
+    if {$bench eq "conv"} {
+        set frf [parameter frf]
+        set flo [parameter flo]
+        coherent $record [conv_tones $frf $flo]
+        set kept [window [read_waveform [file join $folder conv.dat]] $record $stop]
+        set passed [report gain_db {gain_db $kept $frf $flo}]
+        if {[catch {if_bandwidth [comb_gains $kept $frf $flo]} result]} {
+            puts stderr "dft: if_bw_ghz: $result"
+            return 0
+        }
+        lassign $result bandwidth bound
+        puts [format "if_bw_ghz = %.6g" [expr {$bandwidth / 1e9}]]
+        if {$bound} {
+            puts [format "note: if_bw_ghz is a lower bound, the gain at the top line (%g GHz) is still within 3 dB" [expr {$bandwidth / 1e9}]]
+        }
+        return $passed
+    }
+
+    set flo [parameter flo]
+    set rload [parameter rload_diff]
+    coherent $record [list $flo]
+    set kept [window [read_waveform [file join $folder idle.dat]] $record $stop]
+    set passed [report idd_ma {idd_ma $kept}]
+    return [expr {[report lo_leak_dbm {lo_leak_dbm $kept $flo $rload}] && $passed}]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "usage: tclsh benches/dft.tcl conv|idle, with SIGNOFF_DIR set to the run folder"
+    if {[llength $::argv] ni {1 2} || ([llength $::argv] == 2 && [lindex $::argv 1] ne "reference")
+            || ![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "usage: tclsh benches/dft.tcl conv|idle \[reference\], with SIGNOFF_DIR set to the run folder"
         exit 2
     }
-    if {[catch {::gonmix::dft::post [lindex $::argv 0] $::env(SIGNOFF_DIR)} passed]} {
+    set entry {}
+    if {[llength $::argv] == 2} {
+        set entry $::gonmix::dft::reference
+    }
+    if {[catch {::gonmix::dft::post [lindex $::argv 0] $::env(SIGNOFF_DIR) $entry} passed]} {
         puts stderr "dft: $passed"
         exit 1
     }

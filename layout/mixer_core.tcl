@@ -241,7 +241,11 @@ proc origin_for {cell x y side} {
 
 # The tail's parts one a row, the reference at the start of the first row
 # and the RF bias source at the end of the last. Each part's active is
-# centred on x = 0. A row's tie strip stands a gate bar's height above the
+# centred on x = 0. Neighbours keep the MOS gap between their actives and
+# their boxes apart, because Magic writes slivers of thick oxide where two
+# boxes of unequal height overlap. The devices of a row may have unequal
+# finger widths, so they share one gate top, and the row's tie strip stands
+# under the tallest. A row's tie strip stands a gate bar's height above the
 # box of the row below, clear of that row's bar. Gates join in a poly bar
 # over each row, sources drop to the tie strip under it, drains meet on
 # metal2 across its middle.
@@ -252,32 +256,50 @@ proc place_mirror {} {
     set ties {}
     set y 0
     for {set index 0} {$index < [llength $parts]} {incr index} {
+        # Devices of the row, each with its cell and x
         set name mtail_[expr {$index + 1}]
         set cell [lindex $parts $index]
         lassign [shape $cell active] ax0 - ax1
         set x [expr {-($ax0 + $ax1) / 2}]
-        place $name $cell $x $y
-        set row [list $name]
+        set row [dict create $name [list $cell $x]]
+        lassign [shape $cell bbox] cx0 - cx1
         if {$index == 0} {
             set reference [cell_of mref]
             lassign [shape $reference active] rx0 - rx1
-            place mref $reference [expr {$x + $ax0 - $gap - $rx1}] $y
-            set row [linsert $row 0 mref]
+            lassign [shape $reference bbox] - - bbox_x1
+            set left [expr {min($x + $ax0 - $gap - $rx1, $x + $cx0 - $bbox_x1)}]
+            set row [dict merge [dict create mref [list $reference $left]] $row]
         }
         if {$index == [llength $parts] - 1} {
             set bias [cell_of mbias]
             lassign [shape $bias active] bx0
-            place mbias $bias [expr {$x + $ax1 + $gap - $bx0}] $y
-            lappend row mbias
+            lassign [shape $bias bbox] bbox_x0
+            dict set row mbias [list $bias [expr {max($x + $ax1 + $gap - $bx0, $x + $cx1 - $bbox_x0)}]]
         }
-        lappend rows $row
-        lappend ties [expr {$y - [setting tie_drop]}]
-        set top [max_of [lmap device $row {lindex [bbox $device] 3}]]
+
+        # One gate top, the tallest device at y and the tie strip under it
+        set gates [max_of [lmap {device entry} $row {gate_top [lindex $entry 0]}]]
+        dict for {device entry} $row {
+            lassign $entry cell x
+            place $device $cell $x [expr {$y + $gates - [gate_top $cell]}]
+        }
+        set tie [expr {[min_of [lmap device [dict keys $row] {lindex $::placed($device) 2}]] - [setting tie_drop]}]
+        foreach device [dict keys $row] {
+            dict set ::plan mirror tie_of $device $tie
+        }
+        lappend rows [dict keys $row]
+        lappend ties $tie
+        set top [max_of [lmap device [dict keys $row] {lindex [bbox $device] 3}]]
         set y [expr {$top + [setting gate_bar] + [setting tie_drop] + [setting tie_width] / 2}]
     }
     dict set ::plan mirror rows $rows
     dict set ::plan mirror ties $ties
     dict set ::plan mirror parts [lmap row $rows {lsearch -inline -glob $row mtail_*}]
+}
+
+# Top of a MOS cell's gates above its origin
+proc gate_top {cell} {
+    return [max_of [lmap gate [shape $cell gates] {lindex $gate 3}]]
 }
 
 # Poly bar over the gate ends, a contact on each gate, metal1 along it
@@ -312,10 +334,10 @@ proc bus_height {device} {
     return [expr {min([setting bus], $y1 - $y0)}]
 }
 
-# Even diffusions are sources. Odd ones go up to the gate bar, onto a
-# metal2 bus, or are left for the caller.
+# Even diffusions are sources, which drop to the row's tie strip. Odd ones
+# go up to the gate bar, onto a metal2 bus, or are left for the caller.
 proc diffusions {device drain} {
-    set tie [expr {[lindex $::placed($device) 2] - [setting tie_drop]}]
+    set tie [dict get $::plan mirror tie_of $device]
     for {set index 0} {$index < [count $device diffusions]} {incr index} {
         lassign [pin $device diffusions $index] x0 y0 x1 y1
         if {$index % 2 == 0} {
@@ -965,6 +987,13 @@ proc build {} {
         error "Magic left [feedback count] problems in the feedback list"
     }
     gds write [setting output]
+
+    # Writing can add problems of its own, such as slivers where the
+    # layers of overlapping cells merge.
+    if {[feedback count] > 0} {
+        file delete [setting output]
+        error "Magic left [feedback count] problems in the feedback list while writing [setting output]"
+    }
 }
 
 if {[catch build problem]} {

@@ -128,18 +128,20 @@ proc run_post {arguments folder settings} {
 set conv_settings {FRF 24.1e9 FLO 24e9 RLOAD_DIFF 2000}
 set idle_settings {FLO 24e9 RLOAD_DIFF 2000}
 
-# The bench record as dft.tcl sets it, here on a 5 ps grid so that a case
-# runs fast, with the end point
-proc bench_waveform {columns} {
-    set first [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]
-    set count [expr {round($::gonmix::dft::record / 5e-12) + 1}]
-    return [waveform_of $first 5e-12 $count $columns]
+# The record of a bench as dft.tcl sets it, here on a 5 ps grid so that a
+# case runs fast, with the end point
+proc bench_waveform {bench columns {entry {}}} {
+    if {$entry eq {}} {
+        set entry [::gonmix::dft::record_of $bench]
+    }
+    set count [expr {round([dict get $entry record] / 5e-12) + 1}]
+    return [waveform_of [dict get $entry settle] 5e-12 $count $columns]
 }
 
 # A conv record as the bench writes it. Every IF line has gain 4 over its
 # RF line, less a single pole. The RF line at the offset missing, if given,
 # is left out.
-proc conv_folder {pole {missing {}}} {
+proc conv_folder {pole {missing {}} {entry {}}} {
     set offsets {0.1e9 0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}
     set vrf_lines {}
     set vif_lines {}
@@ -154,7 +156,7 @@ proc conv_folder {pole {missing {}}} {
     # LO and RF feedthrough on their own bins
     lappend vif_lines 2e-3 24e9 0.2 1e-3 24.1e9 0.9
     set folder [scratch_folder]
-    write_dat [file join $folder conv.dat] [bench_waveform [list vif [list -0.05 $vif_lines] vrf [list 0.0 $vrf_lines]]]
+    write_dat [file join $folder conv.dat] [bench_waveform conv [list vif [list -0.05 $vif_lines] vrf [list 0.0 $vrf_lines]] $entry]
     return $folder
 }
 
@@ -355,7 +357,7 @@ test dft-read-at-limit {values of 1e300 and -1e300 are read} -body {
 } -result {-0.050770892552 1e+300 -1e+300}
 
 test dft-refuses-header-only {a file with a header and no samples is refused} -body {
-    ::gonmix::dft::window [::gonmix::dft::read_waveform [dft_case header_only]]
+    ::gonmix::dft::window [::gonmix::dft::read_waveform [dft_case header_only]] 4e-9 5e-9
 } -returnCodes error -result {too few samples: 0}
 
 # Gain
@@ -545,6 +547,170 @@ test dft-lo-leak-refuses-off-grid {an LO that makes no whole number of periods i
     ::gonmix::dft::lo_leak_dbm [short_kept {vif {0.02 {1e-3 24e9 0.3}}}] 24.1e9 2000
 } -returnCodes error -result {2.41e+10 Hz is not on a bin of the 4e-09 s record}
 
+# Records
+
+# post run here, not as a script, to hand it the record
+proc post_in_process {bench folder entry settings} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    dict for {name value} $settings {
+        set ::env(SIGNOFF_$name) $value
+    }
+    set status [catch {::gonmix::dft::post $bench $folder $entry} result]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return -code $status $result
+}
+
+# The table of records set to table while script runs
+proc with_table {table script} {
+    set saved $::gonmix::dft::benches
+    set ::gonmix::dft::benches $table
+    set status [catch {uplevel 1 $script} result options]
+    set ::gonmix::dft::benches $saved
+    return -options $options $result
+}
+
+set conv_entry {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 3e-12 method trap}
+set idle_entry {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
+
+test dft-record-table {the table gives each bench its own record} -body {
+    list [::gonmix::dft::record_of conv] [::gonmix::dft::record_of idle]
+} -result [list $conv_entry $idle_entry]
+
+test dft-record-refuses-missing-bench {a table without idle fails} -body {
+    with_table [list conv $conv_entry] {::gonmix::dft::record_of idle}
+} -returnCodes error -result {no record of bench idle in the table}
+
+test dft-record-refuses-odd-table {a table of an odd number of words fails} -body {
+    with_table [list conv $conv_entry idle] {::gonmix::dft::record_of conv}
+} -returnCodes error -result {the table of records is no list of benches and records}
+
+test dft-record-refuses-repeated-bench {a table that names idle twice fails} -body {
+    with_table [list conv $conv_entry idle $idle_entry idle $idle_entry] {::gonmix::dft::record_of conv}
+} -returnCodes error -result {the table of records is no list of benches and records}
+
+test dft-record-refuses-unbalanced-table {a table with an open brace fails} -body {
+    with_table "conv \{settle 3e-9 idle [list $idle_entry]" {::gonmix::dft::record_of idle}
+} -returnCodes error -result {the table of records is no list of benches and records}
+
+foreach {name entry result} {
+    odd {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 2e-12 method}
+        {the record of idle is no list of keys and values: settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 2e-12 method}
+    repeated-key {settle 5e-9 record 5e-9 record 10e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle is no list of keys and values: settle 5e-9 record 5e-9 record 10e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+    no-settle {record 5e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle has no settle}
+    no-record {settle 5e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle has no record}
+    no-step {settle 5e-9 record 5e-9 maximum_step 2e-12 method trap}
+        {the record of idle has no step}
+    no-maximum-step {settle 5e-9 record 5e-9 step 0.5e-12 method trap}
+        {the record of idle has no maximum_step}
+    no-method {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 2e-12}
+        {the record of idle has no method}
+    unknown-key {settle 5e-9 record 5e-9 step 0.5e-12 most 2e-12 method trap}
+        {the record of idle has an unknown key most}
+    record-not-number {settle 5e-9 record 5x-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle is '5x-9', not a positive number}
+    settle-hex {settle 0x10 record 5e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the settle of idle is '0x10', not a positive number}
+    step-zero {settle 5e-9 record 5e-9 step 0 maximum_step 2e-12 method trap}
+        {the step of idle is '0', not a positive number}
+    maximum-step-negative {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step -2e-12 method trap}
+        {the maximum_step of idle is '-2e-12', not a positive number}
+    record-past-limit {settle 5e-9 record 1.000001e300 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle is '1.000001e300', not a positive number}
+    method-unknown {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 2e-12 method gearshift}
+        {the method of idle is 'gearshift', not trap or gear}
+    record-off-grid {settle 5e-9 record 5.00001e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the record of idle, 5.00001e-09 s, is no whole number of 5e-13 s steps}
+    settle-off-grid {settle 5.00001e-9 record 5e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+        {the settle of idle, 5.00001e-09 s, is no whole number of 5e-13 s steps}
+} {
+    test dft-record-refuses-$name "a record of idle with $name fails" -body {
+        with_table [list conv $conv_entry idle $entry] {::gonmix::dft::record_of idle}
+    } -returnCodes error -result $result
+}
+
+# The grid takes a record 1 % of a step off it, as window does.
+foreach {name fraction code} {within 0.005 0 past 0.02 1} {
+    test dft-record-step-grid-$name "a record $fraction of a step off the grid" -body {
+        set entry [dict replace $idle_entry record [expr {5e-9 + $fraction * 0.5e-12}]]
+        with_table [list conv $conv_entry idle $entry] {dict get [::gonmix::dft::record_of idle] method}
+    } -returnCodes $code -match glob -result [expr {$code ? "the record of idle, * s, is no whole number of 5e-13 s steps" : "trap"}]
+}
+
+test dft-post-refuses-missing-record {post of idle without idle in the table fails before reading a file} -body {
+    with_table [list conv $conv_entry] {post_in_process idle [scratch_folder] {} $idle_settings}
+} -returnCodes error -result {no record of bench idle in the table}
+
+test dft-post-refuses-garbled-record {post of conv with a garbled record fails} -body {
+    set folder [conv_folder 2.5e9]
+    with_table [list conv {settle 3e-9 record 40e-9 step 0.5p maximum_step 3e-12 method trap} idle $idle_entry] {
+        post_in_process conv $folder {} $conv_settings
+    }
+} -returnCodes error -result {the step of conv is '0.5p', not a positive number}
+
+test dft-post-refuses-garbled-given-record {post with a given record that lacks the settle fails} -body {
+    post_in_process idle [scratch_folder] {record 10e-9 step 0.5e-12 maximum_step 2e-12 method trap} $idle_settings
+} -returnCodes error -result {the record of idle has no settle}
+
+# Coherence
+
+test dft-conv-tones {conv reads RF, LO, every comb RF tone and every IF line} -body {
+    ::gonmix::dft::conv_tones 24.1e9 24e9
+} -match near -result {24.1e9 0 24e9 0 24.5e9 0 25e9 0 26e9 0 27e9 0 28e9 0 30e9 0 32e9 0
+    0.1e9 1e-9 0.5e9 0 1e9 0 2e9 0 3e9 0 4e9 0 6e9 0 8e9 0}
+
+test dft-coherent-conv {conv's record holds whole periods of its locked tones} -body {
+    ::gonmix::dft::coherent [dict get [::gonmix::dft::record_of conv] record] [::gonmix::dft::conv_tones 24.1e9 24e9]
+} -result {}
+
+# 1e-6 of a period over the 40 ns record is 25 Hz
+foreach {name shift code result} {
+    within 0.5e-6 0 {}
+    past 2e-6 1 {the 40 ns record holds 964.000002 periods of 24.10000005 GHz}
+} {
+    test dft-coherent-conv-rf-$name "an RF $shift of a period of the record off the grid" -body {
+        ::gonmix::dft::coherent [dict get [::gonmix::dft::record_of conv] record] \
+            [::gonmix::dft::conv_tones [expr {24.1e9 + $shift / 40e-9}] 24e9]
+    } -returnCodes $code -result $result
+}
+
+test dft-coherent-conv-lo-off {an LO 2e-6 of a period off the grid is refused} -body {
+    ::gonmix::dft::coherent 40e-9 [::gonmix::dft::conv_tones 24.1e9 [expr {24e9 + 2e-6 / 40e-9}]]
+} -returnCodes error -result {the 40 ns record holds 960.000002 periods of 24.00000005 GHz}
+
+test dft-coherent-conv-comb-off {a comb line 2e-6 of a period off the grid is refused by its RF tone} -body {
+    set saved $::gonmix::dft::comb_offsets
+    set ::gonmix::dft::comb_offsets [lreplace $saved 3 3 [expr {3e9 + 2e-6 / 40e-9}]]
+    set status [catch {::gonmix::dft::coherent 40e-9 [::gonmix::dft::conv_tones 24.1e9 24e9]} result]
+    set ::gonmix::dft::comb_offsets $saved
+    list $status $result
+} -result {1 {the 40 ns record holds 1080.000002 periods of 27.00000005 GHz}}
+
+test dft-coherent-if-line-off {an IF line 2e-6 of a period off the grid is refused} -body {
+    ::gonmix::dft::coherent 40e-9 [list 24.1e9 24e9 [expr {0.1e9 + 2e-6 / 40e-9}]]
+} -returnCodes error -result {the 40 ns record holds 4.000002 periods of 0.10000005 GHz}
+
+test dft-coherent-refuses-no-tone {a tone of 0 Hz is refused} -body {
+    ::gonmix::dft::coherent 40e-9 {24e9 0}
+} -returnCodes error -result {0 Hz is no tone}
+
+foreach {flo code result} {
+    24.0e9 0 {}
+    24.1e9 1 {the 5 ns record holds 120.5 periods of 24.1 GHz}
+} {
+    test dft-coherent-idle-$flo "idle's record with the LO at $flo Hz" -body {
+        ::gonmix::dft::coherent [dict get [::gonmix::dft::record_of idle] record] [list $flo]
+    } -returnCodes $code -result $result
+}
+
 # Post script
 
 # A single pole at 2.5 GHz drops 2.14150 dB at 2 GHz and 3.86696 dB at
@@ -554,25 +720,42 @@ test dft-post-conv {conv prints the gain and the interpolated bandwidth} -body {
     run_post conv [conv_folder 2.5e9] $conv_settings
 } -result {0 {{gain_db = 12.0343} {if_bw_ghz = 2.49755}} {}}
 
+test dft-post-conv-reference {conv on the reference run's record reads as on its own} -body {
+    run_post {conv reference} [conv_folder 2.5e9 {} $::gonmix::dft::reference] $conv_settings
+} -result {0 {{gain_db = 12.0343} {if_bw_ghz = 2.49755}} {}}
+
+test dft-post-conv-reference-own-record {the reference run's file read on the bench's own record is refused} -body {
+    lindex [run_post conv [conv_folder 2.5e9 {} $::gonmix::dft::reference] $conv_settings] 0
+} -result 1
+
+test dft-post-bench-on-reference {the bench's file read on the reference record is refused} -body {
+    lindex [run_post {conv reference} [conv_folder 2.5e9] $conv_settings] 0
+} -result 1
+
+test dft-post-unknown-record {a record other than the reference is refused with the usage} -body {
+    lindex [run_post {conv fast} [conv_folder 2.5e9] $conv_settings] 0
+} -result 2
+
 test dft-post-conv-bound {a bandwidth past the top line prints the top line and a note} -body {
     run_post conv [conv_folder 20e9] $conv_settings
 } -result {0 {{gain_db = 12.0411} {if_bw_ghz = 8} {note: if_bw_ghz is a lower bound, the gain at the top line (8 GHz) is still within 3 dB}} {}}
 
 # The one case at full size, the bench run from t = 0 on the grid of its
-# tran line. The supply is off for 2 ns, then has an inrush current and a
+# tran line. The supply is off for 1 ns, then has an inrush current and a
 # start-up burst on the IF that die out before the record's start.
 test dft-post-idle-full {idle on a full record with a start-up prints the hand figures} -body {
-    set step $::gonmix::dft::step
-    set start [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]
-    set count [expr {round($::gonmix::dft::stop / $step) + 1}]
+    set entry [::gonmix::dft::record_of idle]
+    set step [dict get $entry step]
+    set start [dict get $entry settle]
+    set count [expr {round(($start + [dict get $entry record]) / $step) + 1}]
     set waveform [waveform_of 0 $step $count {vif {1e-12 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {0.2e-3 48e9 0.1}}}]
     set vif {}
     set ivdd {}
     foreach t [dict get $waveform time] x [dict get $waveform vif] i [dict get $waveform ivdd] {
-        if {$t < 2e-9} {
+        if {$t < 1e-9} {
             set i 0.0
         } else {
-            set i [expr {$i - 20e-3 * exp(-($t - 2e-9) / 0.3e-9)}]
+            set i [expr {$i - 20e-3 * exp(-($t - 1e-9) / 0.3e-9)}]
         }
         if {$t < $start - 0.5 * $step} {
             set x [expr {$x + 0.05 * sin(2 * $pi * 24e9 * $t)}]
@@ -598,7 +781,7 @@ test dft-post-missing-variable {conv without SIGNOFF_FLO fails} -body {
 foreach {name value} {word 2k nan nan infinite inf} {
     test dft-post-not-number-$name "SIGNOFF_RLOAD_DIFF of $value fails" -body {
         set folder [scratch_folder]
-        write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {}}}]
+        write_dat [file join $folder idle.dat] [bench_waveform idle {vif {0.0 {1e-3 24e9 0.4}} ivdd {-3.5e-3 {}}}]
         run_post idle $folder [list FLO 24e9 RLOAD_DIFF $value]
     } -result [list 1 {} [list "dft: SIGNOFF_RLOAD_DIFF is '$value', not a number"]]
 }
@@ -623,18 +806,18 @@ foreach {name value} {past-limit 1.000001e300 past-limit-negative -1.000001e300 
 
 test dft-post-off-grid {conv with an RF off the record's grid prints no figure and fails} -body {
     run_post conv [conv_folder 2.5e9] {FRF 24.11e9 FLO 24e9 RLOAD_DIFF 2000}
-} -result {1 {} {{dft: gain_db: 110000000 Hz is not on a bin of the 4e-08 s record} {dft: if_bw_ghz: 110000000 Hz is not on a bin of the 4e-08 s record}}}
+} -result {1 {} {{dft: the 40 ns record holds 964.4 periods of 24.11 GHz}}}
 
 test dft-post-missing-column {idle without ivdd prints the LO leakage and fails} -body {
     set folder [scratch_folder]
-    write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {1e-3 24e9 0.4}}}]
+    write_dat [file join $folder idle.dat] [bench_waveform idle {vif {0.0 {1e-3 24e9 0.4}}}]
     run_post idle $folder $idle_settings
 } -result {1 {{lo_leak_dbm = -66.0206}} {{dft: idd_ma: no column ivdd in the waveform}}}
 
 # Each figure on its own
 test dft-post-idle-no-leak {idle with an IF of exact zeros prints the supply current and fails} -body {
     set folder [scratch_folder]
-    write_dat [file join $folder idle.dat] [bench_waveform {vif {0.0 {}} ivdd {-3.5e-3 {}}}]
+    write_dat [file join $folder idle.dat] [bench_waveform idle {vif {0.0 {}} ivdd {-3.5e-3 {}}}]
     run_post idle $folder $idle_settings
 } -result {1 {{idd_ma = 3.5}} {{dft: lo_leak_dbm: no LO line to express in dBm}}}
 
@@ -647,15 +830,42 @@ test dft-post-conv-no-rf-input {conv without the RF line at frf fails on both fi
     run_post conv [conv_folder 2.5e9 0.1e9] $conv_settings
 } -match glob -result {1 {} {{dft: gain_db: no line at 2.41e+10 Hz in vrf: * V against a peak of * V} {dft: if_bw_ghz: no line at 2.41e+10 Hz in vrf: * V against a peak of * V}}}
 
-# The LO of the sizing path, with the other LO on the next bin
-foreach {flo other} {24.1e9 24.125e9 24.125e9 24.1e9} {
-    test dft-post-idle-lo-$flo "idle on the bench record with the LO at $flo Hz prints the hand figures" -body {
+# The LO of the sizing path makes no whole number of periods in idle's
+# record of 5 ns.
+foreach {flo other periods gigahertz} {24.1e9 24.125e9 120.5 24.1 24.125e9 24.1e9 120.625 24.125} {
+    test dft-post-idle-lo-$flo "idle on the bench record with the LO at $flo Hz is refused" -body {
         set folder [scratch_folder]
-        write_dat [file join $folder idle.dat] [bench_waveform \
+        write_dat [file join $folder idle.dat] [bench_waveform idle \
             [list vif [list 0.02 [list 1e-3 $flo 0.4 3e-3 $other 1.1]] ivdd [list -3.5e-3 [list 0.2e-3 [expr {2 * $flo}] 0.1]]]]
         run_post idle $folder [list FLO $flo RLOAD_DIFF 2000]
-    } -result {0 {{idd_ma = 3.5} {lo_leak_dbm = -66.0206}} {}}
+    } -result [list 1 {} [list "dft: the 5 ns record holds $periods periods of $gigahertz GHz"]]
 }
+
+# A record of 10 ns holds 241 periods of an LO at 24.1 GHz, with the other
+# LO line on the next bin at 24.2 GHz.
+set idle_10ns {settle 5e-9 record 10e-9 step 0.5e-12 maximum_step 2e-12 method trap}
+
+proc idle_10ns_waveform {} {
+    return [waveform_of 5e-9 5e-12 2001 {vif {0.02 {1e-3 24.1e9 0.4 3e-3 24.2e9 1.1}} ivdd {-3.5e-3 {0.2e-3 48.2e9 0.1}}}]
+}
+
+test dft-window-idle-lo-24.1e9-10ns {a 10 ns record read through window gives the hand figures at 24.1 GHz} -body {
+    ::gonmix::dft::coherent 10e-9 {24.1e9}
+    set kept [::gonmix::dft::window [idle_10ns_waveform] 10e-9 15e-9]
+    list [dict get $kept samples] [::gonmix::dft::idd_ma $kept] [::gonmix::dft::lo_leak_dbm $kept 24.1e9 2000]
+} -match near -result {2000 0 3.5 1e-9 -66.02059991 1e-6}
+
+test dft-post-idle-lo-24.1e9-10ns {post with a 10 ns record prints the hand figures at 24.1 GHz} -body {
+    set folder [scratch_folder]
+    write_dat [file join $folder idle.dat] [idle_10ns_waveform]
+    post_in_process idle $folder $idle_10ns {FLO 24.1e9 RLOAD_DIFF 2000}
+} -output "idd_ma = 3.5\nlo_leak_dbm = -66.0206\n" -result 1
+
+test dft-post-idle-lo-24.125e9-10ns {post with a 10 ns record refuses an LO at 24.125 GHz} -body {
+    set folder [scratch_folder]
+    write_dat [file join $folder idle.dat] [idle_10ns_waveform]
+    post_in_process idle $folder $idle_10ns {FLO 24.125e9 RLOAD_DIFF 2000}
+} -returnCodes error -result {the 10 ns record holds 241.25 periods of 24.125 GHz}
 
 test dft-post-unknown-bench {an unknown bench fails} -body {
     run_post compression [scratch_folder] $conv_settings
@@ -663,7 +873,7 @@ test dft-post-unknown-bench {an unknown bench fails} -body {
 
 test dft-post-no-folder {without SIGNOFF_DIR the script prints its usage and fails} -body {
     run_post conv {} $conv_settings
-} -result {2 {} {{usage: tclsh benches/dft.tcl conv|idle, with SIGNOFF_DIR set to the run folder}}}
+} -result {2 {} {{usage: tclsh benches/dft.tcl conv|idle [reference], with SIGNOFF_DIR set to the run folder}}}
 
 # The comb is written twice, as sources in conv.spice and as offsets here
 proc deck_comb {path side} {
@@ -696,7 +906,8 @@ test dft-comb-matches-deck {conv.spice drives the comb that dft.tcl reads} -body
     set found
 } -result {1 1}
 
-# The record is written twice, in the decks' tran lines and in dft.tcl
+# The record is written twice, in the decks' tran and option lines and in
+# dft.tcl
 proc spice_number {word} {
     if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?$} $word - mantissa suffix]} {
         error "'$word' is no number that we read"
@@ -705,26 +916,46 @@ proc spice_number {word} {
     return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
 
-proc deck_tran {path} {
+proc deck_lines {path pattern} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set lines [regexp -all -inline -line {^tran\s.*$} $text]
+    return [regexp -all -inline -line $pattern $text]
+}
+
+# tran step stop start maximum_step
+proc deck_tran {path} {
+    set lines [deck_lines $path {^tran\s.*$}]
     if {[llength $lines] != 1} {
         error "$path holds [llength $lines] tran lines"
     }
-    lassign [regexp -all -inline {\S+} [lindex $lines 0]] - step stop start
-    return [list [spice_number $step] [spice_number $stop] [spice_number $start]]
+    set words [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $words] != 5} {
+        error "$path: '[lindex $lines 0]' is no tran line of step, stop, start and maximum step"
+    }
+    set values {}
+    foreach word [lrange $words 1 end] {
+        lappend values [spice_number $word]
+    }
+    return $values
 }
 
-test dft-record-matches-decks {the tran line of each deck runs the record that dft.tcl keeps} -body {
-    set record [list $::gonmix::dft::step $::gonmix::dft::stop [expr {$::gonmix::dft::stop - $::gonmix::dft::record}]]
+test dft-record-matches-decks {the tran and option lines of each deck run the record that dft.tcl keeps} -body {
     set found {}
     foreach deck {conv idle} {
-        foreach value [deck_tran [file join $root benches $deck.spice]] expected $record name {step stop start} {
+        set entry [::gonmix::dft::record_of $deck]
+        set settle [dict get $entry settle]
+        set record [list [dict get $entry step] [expr {$settle + [dict get $entry record]}] $settle [dict get $entry maximum_step]]
+        set path [file join $root benches $deck.spice]
+        foreach value [deck_tran $path] expected $record name {step stop start maximum_step} {
             if {abs($value - $expected) > 1e-9 * abs($expected)} {
                 lappend found "$deck $name [format %g $value], not [format %g $expected]"
             }
+        }
+        set options [deck_lines $path {^\.option.*$}]
+        set expected ".option method=[dict get $entry method] klu"
+        if {$options ne [list $expected]} {
+            lappend found "$deck options {$options}, not {$expected}"
         }
     }
     set found

@@ -24,11 +24,13 @@ set expected_ranges {
     lo_termination l {length 0.5 2.0 0.005}
     lo_replica units {whole 1 40}
     rf_replica units {whole 1 40}
-    mirror w {length 0.3 10.0 0.01}
     mirror l {length 1.0 4.0 0.005}
     mirror reference {whole 1 8}
+    mirror reference_w {length 0.3 10.0 0.01}
     mirror tail {whole 1 100}
+    mirror tail_w {length 0.3 10.0 0.01}
     mirror bias {whole 1 8}
+    mirror bias_w {length 0.3 10.0 0.01}
 }
 
 test drawable-ranges {the rule holds the expected ranges} -body {
@@ -61,9 +63,15 @@ test drawable-grid-rppd-on {an rppd length on the 5 nm grid is taken} -body {
     ::gonmix::drawable::check degeneration w 8.005
 } -result 8.005
 
-test drawable-grid-finger {a MOS finger off the 10 nm grid is refused} -body {
-    ::gonmix::drawable::check mirror w 5.005
-} -returnCodes error -result {mirror w 5.005 um is off the 10 nm grid}
+foreach key {reference_w tail_w bias_w} {
+    test drawable-grid-finger-$key "a $key off the 10 nm grid is refused" -body {
+        ::gonmix::drawable::check mirror $key 5.005
+    } -returnCodes error -result "mirror $key 5.005 um is off the 10 nm grid"
+
+    test drawable-grid-finger-$key-on "a $key on the 10 nm grid is taken" -body {
+        ::gonmix::drawable::check mirror $key 5.01
+    } -result 5.01
+}
 
 foreach {name entry key value} {
     hex q1 nx 0x8
@@ -124,12 +132,19 @@ test drawable-kit-rppd {no rppd range starts under the kit's least width or leng
 
 test drawable-kit-mos {the mirror stays within the kit's sg13_hv_nmos limits} -body {
     set kit [kit_limits]
-    list \
-        [expr {[lindex [::gonmix::drawable::range mirror w] 1] >= [microns [dict get $kit nmosHV_minW]]}] \
-        [expr {[lindex [::gonmix::drawable::range mirror w] 2] <= [microns [dict get $kit nmosHV_maxW]]}] \
+    set within {}
+    foreach key {reference_w tail_w bias_w} {
+        lappend within \
+            [expr {[lindex [::gonmix::drawable::range mirror $key] 1] >= [microns [dict get $kit nmosHV_minW]]}] \
+            [expr {[lindex [::gonmix::drawable::range mirror $key] 2] <= [microns [dict get $kit nmosHV_maxW]]}]
+    }
+    lappend within \
         [expr {[lindex [::gonmix::drawable::range mirror l] 1] >= [microns [dict get $kit nmosHV_minL]]}] \
-        [expr {[lindex [::gonmix::drawable::range mirror l] 2] <= [microns [dict get $kit nmosHV_maxL]]}] \
-        [expr {[lindex [::gonmix::drawable::range mirror tail] 2] <= [dict get $kit nmosHV_maxNG]}]
-} -result {1 1 1 1 1}
+        [expr {[lindex [::gonmix::drawable::range mirror l] 2] <= [microns [dict get $kit nmosHV_maxL]]}]
+    foreach key {reference tail bias} {
+        lappend within [expr {[lindex [::gonmix::drawable::range mirror $key] 2] <= [dict get $kit nmosHV_maxNG]}]
+    }
+    set within
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -87,15 +87,25 @@ test layout-tools {KLayout and the kit's klayout folder are there} -body {
 
 # First cut
 
-test layout-devices-first-cut {the first cut's devices are drawn, the tail in two rows of 34} -body {
+test layout-devices-first-cut {the first cut's devices are drawn, the tail in one row of 34 fingers} -body {
     lassign [draw_devices [file join $root designs mixer sizes.tcl]] status written message text
     list $status $written [regexp -all -line {^\S+: [\d.]+ x [\d.]+ um$} $message] \
         [string match "# Written by layout/devices.py from *" [lindex [split $text \n] 0]] \
         [parts_of $text mref] [parts_of $text mtail] [parts_of $text mbias]
 } -result [list 0 1 8 1 \
-    {{sg13_hv_nmos_w10p0u_l1p0u_ng2 2 1}} \
-    {{sg13_hv_nmos_w170p0u_l1p0u_ng34 34 1} {sg13_hv_nmos_w170p0u_l1p0u_ng34 34 1}} \
+    {{sg13_hv_nmos_w10p0u_l1p0u_ng1 1 1}} \
+    {{sg13_hv_nmos_w340p0u_l1p0u_ng34 34 1}} \
     {{sg13_hv_nmos_w5p0u_l1p0u_ng1 1 1}}]
+
+# Each part of a split tail keeps the tail's finger width, and each device
+# is held to its own, which the kit's PCell would otherwise snap unseen.
+test layout-devices-unequal-fingers {mirror devices of unequal finger widths are each drawn at their own} -body {
+    lassign [draw_devices [case sizes_mirror_unequal.tcl]] status written message text
+    list $status [parts_of $text mref] [parts_of $text mtail] [parts_of $text mbias]
+} -result [list 0 \
+    {{sg13_hv_nmos_w22p5u_l1p0u_ng3 3 1}} \
+    {{sg13_hv_nmos_w10p2u_l1p0u_ng34 34 1} {sg13_hv_nmos_w9p9u_l1p0u_ng33 33 1}} \
+    {{sg13_hv_nmos_w5p0u_l1p0u_ng2 2 1}}]
 
 # Rows of 50 um
 
@@ -128,7 +138,7 @@ test layout-devices-missing-sizes {a missing sizes file stops the build} -body {
 } -result {1 0 1}
 
 test layout-devices-finger-off-grid {a finger off the 10 nm grid stops the build} -body {
-    refused [draw_devices [case sizes_finger_off_grid.tcl]] {*devices.py: cannot read *mirror w 5.005 um is off the 10 nm grid*}
+    refused [draw_devices [case sizes_tail_w_off_grid.tcl]] {*devices.py: cannot read *mirror tail_w 5.005 um is off the 10 nm grid*}
 } -result {1 0 1}
 
 test layout-devices-short-rppd {an rppd under 0.5 um stops the build} -body {
@@ -158,11 +168,11 @@ test layout-devices-gate-snapped {a gate length the PCell snaps stops the build}
     refused $result {*devices.py: mref: PCell nmosHV drew a gate length of 1 um, not 1.001 um*}
 } -result {1 0 1}
 
-test layout-devices-finger-snapped {a finger width the PCell snaps stops the build} -body {
+test layout-devices-finger-snapped {a tail finger width the PCell snaps stops the build, beside a reference whose own width is drawn} -body {
     set tree [patched_tree layout_rule_mirror_1nm.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [case sizes_finger_1nm.tcl] $tree]
     file delete -force $tree
-    refused $result {*devices.py: mref: PCell nmosHV drew a finger width of 5 um, not 5.001 um*}
+    refused $result {*devices.py: mtail: PCell nmosHV drew a finger width of 5 um, not 5.001 um*}
 } -result {1 0 1}
 
 # Build
@@ -188,12 +198,177 @@ test layout-build-refused-size {a size that devices.py refuses changes neither t
             TMPDIR=[file join $tree build] make -C $tree build 2>@1
     } message]
     set result [list $status \
-        [string match {*devices.py: mref: PCell nmosHV drew a finger width of 5 um, not 5.001 um*} $message] \
-        [string match {*sg13_hv_nmos w=10.002u*} [contents [file join $tree build layout mixer_core.spice]]] \
+        [string match {*devices.py: mtail: PCell nmosHV drew a finger width of 5 um, not 5.001 um*} $message] \
+        [string match {*sg13_hv_nmos w=170.034u*} [contents [file join $tree build layout mixer_core.spice]]] \
         [expr {[contents [file join $tree cells mixer_core.spice]] eq $netlist}] \
         [contents $layout]]
     file delete -force $tree
     set result
 } -result [list 1 1 1 1 "the last layout\n"]
+
+# Mirror rows
+
+# What KLayout finds in a cell's GDS: for each instance of a mirror device
+# its sources and drains on metal1 that reaches a tie strip drawn in the top
+# cell, the poly shapes that hold the mirror's gates, and the instances of
+# each cell.
+set mirror_check {
+import sys
+
+import pya
+
+
+def fail(message):
+    sys.stderr.write(f"mirror check: {message}\n")
+    sys.exit(1)
+
+
+def index(number):
+    found = layout.find_layer(number, 0)
+    if found is None:
+        fail(f"no layer {number}/0 in {gds}")
+    return found
+
+
+layout = pya.Layout()
+layout.read(gds)
+top = layout.cell(cell)
+if top is None:
+    fail(f"no cell {cell} in {gds}")
+
+
+# Activ 1, GatPoly 5, Metal1 8, pSD 14
+ties = pya.Region(top.shapes(index(1))) & pya.Region(top.shapes(index(14)))
+tied = pya.Region(top.begin_shapes_rec(index(8))).merged().interacting(ties)
+poly = list(pya.Region(top.begin_shapes_rec(index(5))).merged().each())
+
+counts, bars = {}, set()
+for instance in top.each_inst():
+    child = instance.cell
+    counts[child.name] = counts.get(child.name, 0) + 1
+    if not child.name.startswith("sg13_hv_nmos"):
+        continue
+    metal = sorted(pya.Region(child.begin_shapes_rec(index(8))).merged().transformed(instance.trans).each(),
+                   key=lambda shape: shape.bbox().left)
+    on_tie = [not (pya.Region(shape) & tied).is_empty() for shape in metal]
+    gates = pya.Region(child.begin_shapes_rec(index(5))).merged().transformed(instance.trans)
+    bars.update(number for number, bar in enumerate(poly) if not gates.interacting(pya.Region(bar)).is_empty())
+    print(f"device {child.name} sources {sum(on_tie[0::2])} of {len(on_tie[0::2])} drains {sum(on_tie[1::2])} of {len(on_tie[1::2])}")
+for name, count in sorted(counts.items()):
+    print(f"cell {name} {count}")
+print(f"bars {len(bars)}")
+}
+
+# A range case drawn as the Makefile draws it, once, in a scratch folder,
+# and the check's lines
+proc range_layout {name} {
+    if {[info exists ::range_layouts($name)]} {
+        return $::range_layouts($name)
+    }
+    set folder [scratch]
+    set cell mixer_range_$name
+    set check [file join $folder check.py]
+    set channel [open $check w]
+    puts $channel $::mirror_check
+    close $channel
+    set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set status [catch {
+        exec -ignorestderr env KLAYOUT_PATH=$::kit_klayout TMPDIR=$folder \
+            klayout -zz -r [file join $::root layout devices.py] \
+            -rd sizes=[case range_$name.tcl] -rd output=[file join $folder devices.gds] \
+            -rd table=[file join $folder devices.tcl] 2>@1
+        exec -ignorestderr env LAYOUT_TOP=$cell TMPDIR=$folder sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null} \
+            sh $folder $magicrc [file join $::root layout mixer_core.tcl] 2>@1
+        exec -ignorestderr env TMPDIR=$folder klayout -zz -r $check \
+            -rd gds=[file join $folder $cell.gds] -rd cell=$cell 2>@1
+    } message]
+    file delete -force $folder
+    if {$status} {
+        return -code error "range_$name: $message"
+    }
+    set ::range_layouts($name) [split [string trim $message] \n]
+    return $::range_layouts($name)
+}
+
+# Mirror instances, the poly shapes that hold their gates, and the devices
+# with a source off the tie strips or a drain on one
+proc mirror_rows {lines} {
+    set devices 0
+    set bars ""
+    set wrong {}
+    foreach line $lines {
+        regexp {^bars (\d+)$} $line -> bars
+        if {[regexp {^device \S+ sources (\d+) of (\d+) drains (\d+) of \d+$} $line -> sources all drains]} {
+            incr devices
+            if {$sources != $all || $drains != 0} {
+                lappend wrong $line
+            }
+        }
+    }
+    return [list $devices $bars $wrong]
+}
+
+proc instances_of {lines cell} {
+    foreach line $lines {
+        if {[regexp "^cell $cell (\\d+)\$" $line -> count]} {
+            return $count
+        }
+    }
+    return 0
+}
+
+test layout-mirror-wider-ends {range_mixed, with a reference and an RF bias source of wider fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -body {
+    mirror_rows [range_layout mixed]
+} -result {4 2 {}}
+
+test layout-mirror-narrower-ends {range_unequal, with a reference and an RF bias source of narrower fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -body {
+    mirror_rows [range_layout unequal]
+} -result {4 2 {}}
+
+test layout-chains-even-odd {range_mixed builds with an even LO chain of 24 units and an odd RF chain of 23} -body {
+    instances_of [range_layout mixed] rppd_w1p0u_l1p5u
+} -result [expr {2 + 24 + 23}]
+
+test layout-mirror-boxes-overlap {a reference whose box overlaps the tail's stops the build with Magic's problem and no GDS} -body {
+    set tree [patched_tree layout_mirror_boxes_overlap.patch {Makefile lib layout tests/cases/range_unequal.tcl}]
+    set status [catch {
+        exec -ignorestderr env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK_ROOT=$::env(PDK_ROOT) \
+            TMPDIR=$tree make -C $tree view SIZES=tests/cases/range_unequal.tcl \
+            CELL=mixer_range_unequal FOLDER=build/unequal 2>@1
+    } message]
+    set result [list $status \
+        [string match {*Magic left 1 problems in the feedback list while writing mixer_range_unequal.gds*} $message] \
+        [file exists [file join $tree build unequal mixer_range_unequal.gds]]]
+    file delete -force $tree
+    set result
+} -result {1 1 0}
+
+# The check on a scratch file in place of a GDS
+proc mirror_check_on {text} {
+    set folder [scratch]
+    set check [file join $folder check.py]
+    set channel [open $check w]
+    puts $channel $::mirror_check
+    close $channel
+    set gds [file join $folder mixer_range_absent.gds]
+    if {$text ne ""} {
+        set channel [open $gds w]
+        puts $channel $text
+        close $channel
+    }
+    set status [catch {
+        exec -ignorestderr env TMPDIR=$folder klayout -zz -r $check -rd gds=$gds -rd cell=mixer_range_absent 2>@1
+    } message]
+    file delete -force $folder
+    return $status
+}
+
+test layout-mirror-check-missing {a missing GDS stops the mirror check} -body {
+    mirror_check_on ""
+} -result 1
+
+test layout-mirror-check-garbled {a GDS that is text stops the mirror check} -body {
+    mirror_check_on "no layout"
+} -result 1
 
 cleanupTests

@@ -38,6 +38,16 @@ proc mixed_parity {sizes} {
     return [expr {$lo % 2 != $rf % 2}]
 }
 
+# The reference's and the RF bias source's finger widths against the
+# tail's, with which they share a row
+proc finger_orders {sizes} {
+    set mirror [dict get $sizes mirror]
+    lmap key {reference_w bias_w} {
+        set difference [expr {[dict get $mirror $key] - [dict get $mirror tail_w]}]
+        expr {$difference > 1e-9 ? "wider" : $difference < -1e-9 ? "narrower" : "equal"}
+    }
+}
+
 # Finger counts of the tail's parts, as layout/devices.py draws them
 proc tail_parts {sizes_path} {
     close [file tempfile folder gonmix_range]
@@ -78,10 +88,10 @@ test range-greatest {every key of range_greatest is at its greatest} -body {
 
 test range-least-step-inside {a key one grid step inside its least is found} -body {
     set sizes [range_sizes least]
-    dict set sizes mirror w 0.31
+    dict set sizes mirror tail_w 0.31
     dict set sizes lo_replica units 2
     off_end $sizes least
-} -result {{lo_replica units} {mirror w}}
+} -result {{lo_replica units} {mirror tail_w}}
 
 test range-greatest-step-inside {a key one grid step inside its greatest is found} -body {
     set sizes [range_sizes greatest]
@@ -97,9 +107,10 @@ test range-mixed-pair {range_mixed has the smallest pair under the widest degene
         [expr {[dict get $sizes degeneration w] == [range_end degeneration w greatest]}]
 } -result {1 1 1}
 
-test range-mixed-replicas {range_mixed has one even and one odd replica chain} -body {
-    mixed_parity [range_sizes mixed]
-} -result 1
+test range-mixed-replicas {range_mixed has one even and one odd replica chain, so that the chain layout is built with both} -body {
+    set sizes [range_sizes mixed]
+    list [mixed_parity $sizes] [dict get $sizes lo_replica units] [dict get $sizes rf_replica units]
+} -result {1 24 23}
 
 test range-parity-orders {an even and an odd chain count in either order, never two alike} -body {
     set sizes [range_sizes mixed]
@@ -109,6 +120,24 @@ test range-parity-orders {an even and an odd chain count in either order, never 
         mixed_parity $sizes
     }
 } -result {1 1 0 0}
+
+test range-mixed-fingers {range_mixed has a reference and an RF bias source of wider fingers than the tail's} -body {
+    finger_orders [range_sizes mixed]
+} -result {wider wider}
+
+test range-unequal-fingers {range_unequal has a reference and an RF bias source of narrower fingers than the tail's} -body {
+    finger_orders [range_sizes unequal]
+} -result {narrower narrower}
+
+test range-finger-orders {either order of unequal finger widths is told apart from equal ones} -body {
+    set sizes [range_sizes least]
+    lmap {reference tail bias} {10.0 5.0 0.3 0.3 5.0 10.0 5.0 5.0 5.0} {
+        dict set sizes mirror reference_w $reference
+        dict set sizes mirror tail_w $tail
+        dict set sizes mirror bias_w $bias
+        finger_orders $sizes
+    }
+} -result {{wider narrower} {narrower wider} {equal equal}}
 
 test range-mixed-tail {range_mixed has a tail that is drawn in unequal parts} -body {
     set parts [tail_parts [file join $root tests cases range_mixed.tcl]]

@@ -22,8 +22,22 @@ foreach {name pattern} {
     rppd_short {*: degeneration l 0.49 um is below the drawable 0.5 to 2.0 um}
     nx_eleven {*: q3 nx 11 is outside the drawable 1 to 10}
     mirror_short {*: mirror l 0.99 um is below the drawable 1.0 to 4.0 um}
-    finger_under {*: mirror w 0.29 um is below the drawable 0.3 to 10.0 um}
-    finger_off_grid {*: mirror w 5.005 um is off the 10 nm grid}
+    mirror_old_width {*: mirror has an unknown key 'w'; its keys are l, reference, reference_w, tail, tail_w, bias, bias_w}
+    reference_w_missing {*: mirror has no reference_w}
+    reference_w_garbled {*: mirror reference_w is not a length in um: '10,0'}
+    reference_w_under {*: mirror reference_w 0.29 um is below the drawable 0.3 to 10.0 um}
+    reference_w_over {*: mirror reference_w 10.01 um is above the drawable 0.3 to 10.0 um}
+    reference_w_off_grid {*: mirror reference_w 5.005 um is off the 10 nm grid}
+    tail_w_missing {*: mirror has no tail_w}
+    tail_w_garbled {*: mirror tail_w is not a length in um: '10.0u'}
+    tail_w_under {*: mirror tail_w 0.29 um is below the drawable 0.3 to 10.0 um}
+    tail_w_over {*: mirror tail_w 10.01 um is above the drawable 0.3 to 10.0 um}
+    tail_w_off_grid {*: mirror tail_w 5.005 um is off the 10 nm grid}
+    bias_w_missing {*: mirror has no bias_w}
+    bias_w_garbled {*: mirror bias_w is not a length in um: '5e0'}
+    bias_w_under {*: mirror bias_w 0.29 um is below the drawable 0.3 to 10.0 um}
+    bias_w_over {*: mirror bias_w 10.01 um is above the drawable 0.3 to 10.0 um}
+    bias_w_off_grid {*: mirror bias_w 5.005 um is off the 10 nm grid}
     replica_zero {*: lo_replica units 0 is outside the drawable 1 to 40}
     replica_over {*: rf_replica units 41 is outside the drawable 1 to 40}
 } {
@@ -51,11 +65,12 @@ test sizes-error-code {a refusal carries the sizes error code} -body {
 test sizes-first-cut {the first cut is read as written} -body {
     set sizes [::gonmix::sizes::read [file join $root designs mixer sizes.tcl]]
     list [dict get $sizes q1] [dict get $sizes load] [dict get $sizes mirror]
-} -result {{nx 8} {w 1.0 l 1.5} {w 5.0 l 1.0 reference 2 tail 68 bias 1}}
+} -result {{nx 8} {w 1.0 l 1.5} {l 1.0 reference 1 reference_w 10.0 tail 34 tail_w 10.0 bias 1 bias_w 5.0}}
 
 test sizes-finger-least {mirror fingers at the kit's least width are taken} -body {
-    dict get [::gonmix::sizes::read [case finger_least]] mirror w
-} -result 0.3
+    set mirror [dict get [::gonmix::sizes::read [case finger_least]] mirror]
+    lmap key {reference_w tail_w bias_w} {dict get $mirror $key}
+} -result {0.3 0.3 0.3}
 
 test sizes-at-limits {sizes on the edge of the drawable range are taken} -body {
     set sizes [::gonmix::sizes::read [case at_limits]]

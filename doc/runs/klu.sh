@@ -9,7 +9,7 @@ source=build/signoff/mixer/spec/idle/tt
 out=build/runs/klu
 cores=(${CORES:-2 3})
 [ -f $source/run.sp ] || { echo "klu: no $source/run.sp; run signoff first" >&2; exit 1; }
-grep -q '^\.option method=gear klu$' $source/run.sp || { echo "klu: $source/run.sp has no KLU option line" >&2; exit 1; }
+grep -Eq '^\.option method=(gear|trap) klu$' $source/run.sp || { echo "klu: $source/run.sp has no KLU option line" >&2; exit 1; }
 
 # Two decks, one line apart
 for solver in klu sparse; do
@@ -18,7 +18,7 @@ for solver in klu sparse; do
     cp $source/cells.spice $out/$solver/
 done
 cp $source/run.sp $out/klu/run.sp
-sed 's/^\.option method=gear klu$/.option method=gear sparse/' $source/run.sp > $out/sparse/run.sp
+sed -E 's/^\.option method=(gear|trap) klu$/.option method=\1 sparse/' $source/run.sp > $out/sparse/run.sp
 
 # Both at once, each on its own core
 run() {

@@ -8,7 +8,10 @@ namespace eval ::gonmix::drawable {
     # are the kit's (SG13G2 Process Specification, sections 2.8 and 3.1,
     # and the kit's PCell limits); the mirror's 1 um length is the
     # architecture's; the greatest values are what the layout generator
-    # places, held by the range cells in the sign-off configuration.
+    # places, held by the range cells in the sign-off configuration. Each
+    # mirror device has its own finger width, so that finger counts alone
+    # need not hold the mirror's ratio. The PCell draws a finger under
+    # 0.3 um or off the 10 nm grid with no contacts.
     variable ranges {
         q1 nx {whole 1 10}
         q2 nx {whole 1 10}
@@ -26,11 +29,13 @@ namespace eval ::gonmix::drawable {
         lo_termination l {length 0.5 2.0 0.005}
         lo_replica units {whole 1 40}
         rf_replica units {whole 1 40}
-        mirror w {length 0.3 10.0 0.01}
         mirror l {length 1.0 4.0 0.005}
         mirror reference {whole 1 8}
+        mirror reference_w {length 0.3 10.0 0.01}
         mirror tail {whole 1 100}
+        mirror tail_w {length 0.3 10.0 0.01}
         mirror bias {whole 1 8}
+        mirror bias_w {length 0.3 10.0 0.01}
     }
 
     # Decimal digits only: Tcl would read 0x10 and 1e1 as numbers, which

@@ -112,13 +112,24 @@ proc ::gonmix::sizes::devices {sizes} {
     }
 
     set mirror [dict get $sizes mirror]
-    foreach {name drain fingers} [list \
-        mref ibias [dict get $mirror reference] \
-        mtail tail [dict get $mirror tail] \
-        mbias brf [dict get $mirror bias]] {
-        set width [expr {$fingers * [dict get $mirror w]}]
+    foreach {name drain role} {mref ibias reference mtail tail tail mbias brf bias} {
+        set fingers [dict get $mirror $role]
+        set width [times $fingers [dict get $mirror ${role}_w]]
         lappend rows [list $name sg13_hv_nmos [list $drain ibias vss vss] \
             [list w ${width}u l [dict get $mirror l]u ng $fingers]]
     }
     return $rows
+}
+
+# A count times a length, in the fewest decimals that hold it exactly, at
+# least one. Tcl alone writes 67 x 0.3 as 20.099999999999998.
+proc ::gonmix::sizes::times {count length} {
+    set value [expr {$count * $length}]
+    for {set places 1} {$places < 6} {incr places} {
+        set text [format %.${places}f $value]
+        if {abs($text - $value) < 1e-9} {
+            break
+        }
+    }
+    return $text
 }

@@ -1,4 +1,4 @@
-# Range case: every size at the greatest value that the drawable rule accepts.
+# Range case: every size at the greatest value that the drawable rule accepts, each mirror device's finger width 10.0 um among them.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 10.0 l 2.0}
     lo_replica {units 40}
     rf_replica {units 40}
-    mirror {w 10.0 l 4.0 reference 8 tail 100 bias 8}
+    mirror {l 4.0 reference 8 reference_w 10.0 tail 100 tail_w 10.0 bias 8 bias_w 10.0}
 }

@@ -1,4 +1,4 @@
-# Range case: every size at the least value that the drawable rule accepts.
+# Range case: every size at the least value that the drawable rule accepts, each mirror device's finger width 0.3 um among them.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 0.5 l 0.5}
     lo_replica {units 1}
     rf_replica {units 1}
-    mirror {w 0.3 l 1.0 reference 1 tail 1 bias 1}
+    mirror {l 1.0 reference 1 reference_w 0.3 tail 1 tail_w 0.3 bias 1 bias_w 0.3}
 }

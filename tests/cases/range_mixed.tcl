@@ -1,4 +1,4 @@
-# Range case: the smallest pair under the widest degeneration, an even and an odd replica chain, and a tail drawn in two unequal parts.
+# Range case: the smallest pair under the widest degeneration, an even and an odd replica chain, and a tail drawn in two unequal parts of fingers shorter than those of the reference and the RF bias source.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 # The 67 fingers of 1 um length need two rows of at most 50 um, 34 and 33 fingers.
 
@@ -15,5 +15,5 @@ set sizes {
     lo_termination {w 4.0 l 0.5}
     lo_replica {units 24}
     rf_replica {units 23}
-    mirror {w 5.0 l 1.0 reference 2 tail 67 bias 1}
+    mirror {l 1.0 reference 2 reference_w 10.0 tail 67 tail_w 5.0 bias 1 bias_w 7.5}
 }

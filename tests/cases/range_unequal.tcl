@@ -1,4 +1,4 @@
-# Range case: unequal transistors in both rows, and a LO chain of 39 of the tallest load units that reaches below the tops of the tallest LO terminations.
+# Range case: unequal transistors in both rows, a reference and an RF bias source of fingers shorter than the tail's, and a LO chain of 39 of the tallest load units that reaches below the tops of the tallest LO terminations.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 # The chain then stands wholly left of the terminations and reaches the far one
 # under its own bottom row; the RF pair at Nx 5 puts the ring's side over the ibias riser.
@@ -16,5 +16,5 @@ set sizes {
     lo_termination {w 0.5 l 2.0}
     lo_replica {units 39}
     rf_replica {units 39}
-    mirror {w 5.0 l 1.0 reference 1 tail 40 bias 2}
+    mirror {l 1.0 reference 1 reference_w 0.3 tail 40 tail_w 10.0 bias 2 bias_w 2.5}
 }

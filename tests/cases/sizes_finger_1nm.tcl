@@ -1,4 +1,4 @@
-# Sizes case for the layout tests: mirror fingers 5.001 um wide, off the kit's 5 nm grid by 1 nm.
+# Sizes case for the layout tests: the tail's fingers 5.001 um wide, off the kit's 5 nm grid by 1 nm, the reference's and the RF bias source's on it.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 4.0 l 0.5}
     lo_replica {units 22}
     rf_replica {units 22}
-    mirror {w 5.001 l 1.0 reference 2 tail 68 bias 1}
+    mirror {l 1.0 reference 1 reference_w 10.0 tail 34 tail_w 5.001 bias 1 bias_w 5.0}
 }

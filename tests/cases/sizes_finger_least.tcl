@@ -1,4 +1,4 @@
-# Sizes case for the sizes reader tests: mirror fingers 0.3 um wide, the kit's least.
+# Sizes case for the sizes reader tests: the fingers of every mirror device 0.3 um wide, the kit's least.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 4.0 l 0.5}
     lo_replica {units 22}
     rf_replica {units 22}
-    mirror {w 0.3 l 1.0 reference 2 tail 68 bias 1}
+    mirror {l 1.0 reference 1 reference_w 0.3 tail 34 tail_w 0.3 bias 1 bias_w 0.3}
 }

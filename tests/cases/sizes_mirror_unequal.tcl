@@ -1,4 +1,4 @@
-# Sizes case for the netlist writer tests: mirror fingers 3 : 50 : 2, each a different count.
+# Sizes case for the netlist writer tests: mirror fingers 3 x 7.5 um, 67 x 0.3 um and 2 x 2.5 um, each count and width a different one.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 4.0 l 0.5}
     lo_replica {units 22}
     rf_replica {units 22}
-    mirror {w 5.0 l 1.0 reference 3 tail 50 bias 2}
+    mirror {l 1.0 reference 3 reference_w 7.5 tail 67 tail_w 0.3 bias 2 bias_w 2.5}
 }
