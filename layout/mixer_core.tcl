@@ -180,6 +180,20 @@ proc instances {prefix} {
     return [lsort -dictionary [lsearch -all -inline -regexp $found "^$prefix\[0-9\]+\$"]]
 }
 
+# A device drawn as units in parallel is NAME_1 to NAME_K; one unit keeps
+# the name alone.
+proc units {name} {
+    set all [dict keys [dict get $::devices instances]]
+    if {$name in $all} {
+        return [list $name]
+    }
+    set found [lsort -dictionary [lsearch -all -inline -regexp $all "^${name}_\[0-9\]+\$"]]
+    if {[llength $found] == 0} {
+        error "no instance $name in the device table"
+    }
+    return $found
+}
+
 proc place {name cell x y} {
     set x [grid $x]
     set y [grid $y]
@@ -413,17 +427,16 @@ proc wire_mirror {} {
 
 # Centres of cells side by side, the middle gap straddling x = 0, so that
 # the halves of a row fall either side of it whatever their sizes.
-proc row_centres {names middle} {
-    set half [expr {[llength $names] / 2}]
+proc row_centres {left right middle} {
     set centres {}
     set edge [expr {-$middle / 2.0}]
-    foreach name [lreverse [lrange $names 0 $half-1]] {
+    foreach name [lreverse $left] {
         set width [cell_width [cell_of $name]]
         set centres [linsert $centres 0 [expr {$edge - $width / 2}]]
         set edge [expr {$edge - $width - [setting hbt_gap]}]
     }
     set edge [expr {$middle / 2.0}]
-    foreach name [lrange $names $half end] {
+    foreach name $right {
         set width [cell_width [cell_of $name]]
         lappend centres [expr {$edge + $width / 2}]
         set edge [expr {$edge + $width + [setting hbt_gap]}]
@@ -460,50 +473,76 @@ proc base_tracks {names nets} {
 
 # RF pair and degeneration
 
-# Each resistor stands under its transistor. The pair moves apart until
-# the resistors leave a strap's width of tail plate between them, and the
-# ring takes in resistors wider than the transistors.
+# The row runs q1's units right to left, then q2's left to right, so that
+# each side's units stand together and equal sides mirror about x = 0.
+# Each resistor stands under the middle of its side. The sides move apart
+# until the resistors leave a strap's width of tail plate between them,
+# and the ring takes in resistors wider than the units.
 proc place_rf_pair {} {
+    set sides [list [lreverse [units q1]] [units q2]]
     set cell [cell_of re1]
     lassign [shape $cell bbox] rx0 y0 rx1 y1
     lassign [shape $cell ends] bottom
     set y [expr {[lindex [dict get $::plan mirror gates] end] + 0.8 - $y0}]
     set apart [expr {$rx1 - $rx0 + 2 * [setting wide_space] + [setting strap]}]
-    set widths [expr {([cell_width [cell_of q1]] + [cell_width [cell_of q2]]) / 2}]
-    set centres [row_centres {q1 q2} [expr {max([setting hbt_gap], $apart - $widths)}]]
-    foreach resistor {re1 re2} x $centres {
+    set widths [expr {([side_width [lindex $sides 0]] + [side_width [lindex $sides 1]]) / 2}]
+    set centres [row_centres {*}$sides [expr {max([setting hbt_gap], $apart - $widths)}]]
+    set count [llength [lindex $sides 0]]
+    set middles [list \
+        [expr {([lindex $centres 0] + [lindex $centres $count-1]) / 2}] \
+        [expr {([lindex $centres $count] + [lindex $centres end]) / 2}]]
+    foreach resistor {re1 re2} x $middles {
         place $resistor $cell [expr {$x - [centre_x $bottom]}] $y
     }
 
     set margin [expr {[setting space] + [setting tie_width] + [setting ring_gap]}]
-    lassign [shape [cell_of q1] bbox] - qy0
-    lassign [hbt_row {q1 q2} $centres [expr {$y + $y1 + $margin - $qy0}]] left bottom right top
+    lassign [shape [cell_of [lindex $sides 0 0]] bbox] - qy0
+    lassign [hbt_row [concat {*}$sides] $centres [expr {$y + $y1 + $margin - $qy0}]] left bottom right top
     set left [expr {min($left, [lindex [bbox re1] 0])}]
     set right [expr {max($right, [lindex [bbox re2] 2])}]
+    dict set ::plan rf sides $sides
     dict set ::plan rf box [list $left $bottom $right $top]
     dict set ::plan rf ring [tie_ring $left $bottom $right $top]
 }
 
+# Units side by side, box to box
+proc side_width {names} {
+    set widths [lmap name $names {cell_width [cell_of $name]}]
+    return [expr {[tcl::mathop::+ {*}$widths] + ([llength $names] - 1) * [setting hbt_gap]}]
+}
+
 proc wire_rf_pair {} {
-    dict set ::plan rf tracks [base_tracks {q1 q2} {rfp rfn}]
+    set sides [dict get $::plan rf sides]
+    set nets [concat [lrepeat [llength [lindex $sides 0]] rfp] [lrepeat [llength [lindex $sides 1]] rfn]]
+    dict set ::plan rf tracks [base_tracks [concat {*}$sides] $nets]
     set ring [expr {[lindex [dict get $::plan rf ring] 1] - [setting tie_width] / 2}]
 
-    # Each emitter on a metal3 plate straight down to its degeneration.
-    # The resistor's top end grows up to the ring for a second row of cuts.
-    foreach transistor {q1 q2} resistor {re1 re2} {
-        lassign [pin $transistor emitter] ex0 ey0 ex1 ey1
+    # Each side's emitters on one metal3 plate, straight down to its
+    # degeneration through a neck as wide as the resistor. The plate
+    # across the units starts at the ring, clear of the tail plate
+    # between the resistors. The resistor's top end grows up to the ring
+    # for a second row of cuts.
+    foreach side $sides resistor {re1 re2} {
         lassign [pin $resistor ends 1] tx0 ty0 tx1 ty1
         set reach [expr {$ring - [setting wide_space]}]
         rect metal1 $tx0 $ty0 $tx1 $reach
         via_area $tx0 $ty0 $tx1 $reach metal1 metal3
-        via_area $ex0 $ey0 $ex1 $ey1 metal2 metal3
+        set emitters [lmap unit $side {pin $unit emitter}]
+        foreach emitter $emitters {
+            via_area {*}$emitter metal2 metal3
+        }
+        set ex0 [min_of [lmap emitter $emitters {lindex $emitter 0}]]
+        set ex1 [max_of [lmap emitter $emitters {lindex $emitter 2}]]
+        set ey1 [max_of [lmap emitter $emitters {lindex $emitter 3}]]
         rect metal3 $tx0 $ty0 $tx1 $ey1
+        rect metal3 $ex0 $reach $ex1 $ey1
     }
 
     # Tail plate on metal2 and metal3 from one bottom end to the other,
     # down over the top row's tail bus. Only the stretch between the two
-    # ends carries the signal, so it is short and wide. Where it comes
-    # down it keeps to the bus, clear of the drains beside the tail.
+    # ends carries the signal, so between them it fills the height of the
+    # resistors. Where it comes down it keeps to the bus, clear of the
+    # drains beside the tail.
     lassign [pin re1 ends 0] left low - high
     lassign [pin re2 ends 0] - - right
     set foot [expr {$low - [setting tail_foot]}]
@@ -561,7 +600,7 @@ proc place_quad {} {
     set hang [expr {$y0 - $base + [setting track_drop] + 2 * [setting track_pitch] + [centre_y $top] - [centre_y $bottom]}]
     set space [expr {max([setting ring_space], 2 * ($hang - [setting ring_gap]) - [setting tie_width])}]
     set y [expr {$ring + [setting tie_width] + $space + [setting ring_gap] - $y0}]
-    set centres [row_centres $names [setting hbt_gap]]
+    set centres [row_centres {q3 q4} {q6 q5} [setting hbt_gap]]
     set box [hbt_row $names $centres $y]
     dict set ::plan quad centres $centres
     dict set ::plan quad box $box
@@ -569,25 +608,40 @@ proc place_quad {} {
     dict set ::plan channel [expr {$ring + ([setting tie_width] + $space) / 2}]
 }
 
-# The RF collectors' straps rise where the collector and the emitters of its
-# half of the quad overlap. Over a small transistor the cuts sit above its
-# collector's middle, clear of the emitter.
+# The collectors of each side of the RF pair join on a metal3 bar, from
+# which straps rise where the bar and the emitters of its half of the quad
+# overlap. Over a small transistor the cuts sit above its collector's
+# middle, clear of the emitter, and the bar grows upward from there.
 proc wire_quad {} {
     dict set ::plan quad tracks [base_tracks {q3 q4 q6 q5} {lop lon lon lop}]
 
     # Emitter pairs and their straps down to the RF collectors
-    foreach pair {{q3 q4} {q6 q5}} transistor {q1 q2} {
+    foreach pair {{q3 q4} {q6 q5}} side [dict get $::plan rf sides] {
         set left [pin [lindex $pair 0] emitter]
         set right [pin [lindex $pair 1] emitter]
         hwire metal2 [lindex $left 2] [lindex $right 0] [centre_y $left] 1.2
-        set collector [pin $transistor collector]
-        set from [expr {max([lindex $collector 0], [lindex $left 0])}]
-        set to [expr {min([lindex $collector 2], [lindex $right 2])}]
-        set clear [expr {[lindex [pin $transistor emitter] 3] + [setting metal_space] + [setting pad] / 2}]
-        set y [expr {max([centre_y $collector], $clear)}]
+
+        set collectors [lmap unit $side {pin $unit collector}]
+        set clear [expr {[lindex [pin [lindex $side 0] emitter] 3] + [setting metal_space] + [setting pad] / 2}]
+        set y [expr {max([centre_y [lindex $collectors 0]], $clear)}]
+        foreach collector $collectors {
+            lassign $collector x0 - x1
+            foreach x [spread $x0 $x1 [strap_count $x0 $x1 [setting track_pitch]]] {
+                via $x $y metal1 metal3
+            }
+        }
+        set bar_left [min_of [lmap collector $collectors {lindex $collector 0}]]
+        set bar_right [max_of [lmap collector $collectors {lindex $collector 2}]]
+        set bottom [expr {$y - [setting wire] / 2}]
+        rect metal3 $bar_left $bottom $bar_right [expr {$bottom + [setting strap]}]
+
+        set from [expr {max($bar_left, [lindex $left 0])}]
+        set to [expr {min($bar_right, [lindex $right 2])}]
+        if {$from >= $to} {
+            error "the collectors of [join $side {, }] stand clear of the emitters of [join $pair { and }]"
+        }
         foreach x [spread $from $to [strap_count $from $to [setting track_pitch]]] {
             via $x [centre_y $left] metal2 metal3
-            via $x $y metal1 metal3
             vwire metal3 $x $y [centre_y $left]
         }
     }

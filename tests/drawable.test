@@ -9,7 +9,9 @@ package require json
 # The ranges as the tests expect them, written out apart from the rule
 set expected_ranges {
     q1 nx {whole 1 10}
+    q1 units {whole 1 8}
     q2 nx {whole 1 10}
+    q2 units {whole 1 8}
     q3 nx {whole 1 10}
     q4 nx {whole 1 10}
     q5 nx {whole 1 10}
@@ -79,6 +81,9 @@ foreach {name entry key value} {
     octal_like q1 nx 08
     signed q1 nx +8
     empty q1 nx {}
+    units_hex q1 units 0x4
+    units_fraction q2 units 4.0
+    units_signed q2 units +4
     length_exponent load w 1e0
     length_signed load w +1.0
     length_comma load w 1,0
@@ -92,6 +97,10 @@ foreach {name entry key value} {
 test drawable-unknown-key {a key with no range is an error} -body {
     ::gonmix::drawable::refusal load x 1.0
 } -returnCodes error -result {no drawable range for load x}
+
+test drawable-quad-units {the quad has no units} -body {
+    ::gonmix::drawable::refusal q3 units 1
+} -returnCodes error -result {no drawable range for q3 units}
 
 # The kit's own limits, from the PCell library's technology file
 proc kit_limits {} {

@@ -97,6 +97,23 @@ test layout-devices-first-cut {the first cut's devices are drawn, the tail in on
     {{sg13_hv_nmos_w340p0u_l1p0u_ng34 34 1}} \
     {{sg13_hv_nmos_w5p0u_l1p0u_ng1 1 1}}]
 
+test layout-devices-units {each unit of the RF pair is an instance of the table, and the units share one cell} -body {
+    lassign [draw_devices [file join $root designs mixer sizes.tcl]] status written message text
+    set instances [dict get [table_of $text] instances]
+    list $status [lsearch -all -inline [dict keys $instances] {q[12]*}] \
+        [lsort -unique [lmap name [dict keys $instances] {
+            if {![string match {q[12]*} $name]} continue
+            dict get $instances $name
+        }]] \
+        [regexp -all -line {^npn13G2_Nx2: } $message]
+} -result {0 {q1_1 q1_2 q1_3 q1_4 q2_1 q2_2 q2_3 q2_4} npn13G2_Nx2 1}
+
+test layout-devices-one-unit {a pair of one unit a side keeps the names q1 and q2} -body {
+    lassign [draw_devices [case range_unequal.tcl]] status written message text
+    set instances [dict get [table_of $text] instances]
+    list $status [lsearch -all -inline [dict keys $instances] {q[12]*}] [dict get $instances q2]
+} -result {0 {q1_1 q1_2 q2} npn13G2_Nx10}
+
 # Each part of a split tail keeps the tail's finger width, and each device
 # is held to its own, which the kit's PCell would otherwise snap unseen.
 test layout-devices-unequal-fingers {mirror devices of unequal finger widths are each drawn at their own} -body {
@@ -158,7 +175,7 @@ test layout-devices-unknown-key {a parameter the PCell does not know stops the b
     set tree [patched_tree layout_rows_npn_key.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [file join $root designs mixer sizes.tcl] $tree]
     file delete -force $tree
-    refused $result {*devices.py: q1: PCell npn13G2 has no parameter nx*}
+    refused $result {*devices.py: q1_1: PCell npn13G2 has no parameter nx*}
 } -result {1 0 1}
 
 test layout-devices-gate-snapped {a gate length the PCell snaps stops the build} -body {
@@ -257,16 +274,23 @@ for instance in top.each_inst():
 for name, count in sorted(counts.items()):
     print(f"cell {name} {count}")
 print(f"bars {len(bars)}")
+for instance in top.each_inst():
+    if instance.cell.name.startswith("npn13G2"):
+        box = instance.dbbox()
+        print(f"hbt {instance.cell.name} {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
 }
 
-# A range case drawn as the Makefile draws it, once, in a scratch folder,
-# and the check's lines
+# A cell drawn from its sizes as the Makefile draws it, once, in a scratch
+# folder, and the check's lines
 proc range_layout {name} {
-    if {[info exists ::range_layouts($name)]} {
-        return $::range_layouts($name)
+    return [cell_layout mixer_range_$name [case range_$name.tcl]]
+}
+
+proc cell_layout {cell sizes} {
+    if {[info exists ::range_layouts($cell)]} {
+        return $::range_layouts($cell)
     }
     set folder [scratch]
-    set cell mixer_range_$name
     set check [file join $folder check.py]
     set channel [open $check w]
     puts $channel $::mirror_check
@@ -275,7 +299,7 @@ proc range_layout {name} {
     set status [catch {
         exec -ignorestderr env KLAYOUT_PATH=$::kit_klayout TMPDIR=$folder \
             klayout -zz -r [file join $::root layout devices.py] \
-            -rd sizes=[case range_$name.tcl] -rd output=[file join $folder devices.gds] \
+            -rd sizes=$sizes -rd output=[file join $folder devices.gds] \
             -rd table=[file join $folder devices.tcl] 2>@1
         exec -ignorestderr env LAYOUT_TOP=$cell TMPDIR=$folder sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null} \
             sh $folder $magicrc [file join $::root layout mixer_core.tcl] 2>@1
@@ -284,10 +308,10 @@ proc range_layout {name} {
     } message]
     file delete -force $folder
     if {$status} {
-        return -code error "range_$name: $message"
+        return -code error "$cell: $message"
     }
-    set ::range_layouts($name) [split [string trim $message] \n]
-    return $::range_layouts($name)
+    set ::range_layouts($cell) [split [string trim $message] \n]
+    return $::range_layouts($cell)
 }
 
 # Mirror instances, the poly shapes that hold their gates, and the devices
@@ -316,6 +340,55 @@ proc instances_of {lines cell} {
     }
     return 0
 }
+
+# The RF pair's row, the lowest of the transistors: the cells left and
+# right of x = 0 from the middle outward, and whether the boxes of the two
+# halves mirror each other about x = 0
+proc pair_row {lines} {
+    set hbts {}
+    foreach line $lines {
+        if {[regexp {^hbt (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> cell x0 y0 x1 y1]} {
+            lappend hbts [list $cell $x0 $y0 $x1 $y1]
+        }
+    }
+    if {[llength $hbts] == 0} {
+        error "no transistors in the check's lines"
+    }
+    set lowest [tcl::mathfunc::min {*}[lmap hbt $hbts {lindex $hbt 2}]]
+    set row [lsort -real -index 1 [lsearch -all -inline -real -index 2 $hbts $lowest]]
+    set left [lreverse [lmap hbt $row {if {[lindex $hbt 3] > 0} continue; set hbt}]]
+    set right [lmap hbt $row {if {[lindex $hbt 1] < 0} continue; set hbt}]
+    if {[llength $left] + [llength $right] != [llength $row]} {
+        error "a transistor of the pair's row straddles x = 0"
+    }
+    set mirrored [expr {[llength $left] == [llength $right]}]
+    foreach one $left other $right {
+        if {$mirrored && (abs([lindex $one 1] + [lindex $other 3]) > 0.001 || abs([lindex $one 3] + [lindex $other 1]) > 0.001)} {
+            set mirrored 0
+        }
+    }
+    list [lmap hbt $left {lindex $hbt 0}] [lmap hbt $right {lindex $hbt 0}] $mirrored
+}
+
+test layout-pair-first-cut {the first cut's pair row holds four units of Nx 2 a side, mirrored about x = 0} -body {
+    pair_row [cell_layout mixer_core [file join $root designs mixer sizes.tcl]]
+} -result [list [lrepeat 4 npn13G2_Nx2] [lrepeat 4 npn13G2_Nx2] 1]
+
+test layout-pair-greatest {range_greatest's pair row holds eight units of Nx 10 a side, mirrored about x = 0} -body {
+    pair_row [range_layout greatest]
+} -result [list [lrepeat 8 npn13G2_Nx10] [lrepeat 8 npn13G2_Nx10] 1]
+
+test layout-pair-fewer-left {range_mixed's pair row holds q1's one unit on the left and q2's three on the right} -body {
+    pair_row [range_layout mixed]
+} -result [list npn13G2_Nx1 [lrepeat 3 npn13G2_Nx1] 0]
+
+test layout-pair-more-left {range_unequal's pair row holds q1's two units of Nx 1 on the left and q2's one of Nx 10 on the right} -body {
+    pair_row [range_layout unequal]
+} -result [list [lrepeat 2 npn13G2_Nx1] npn13G2_Nx10 0]
+
+test layout-pair-no-transistors {check lines without transistors fail} -body {
+    pair_row {{cell rppd_w1p0u_l1p5u 4} {bars 2}}
+} -returnCodes error -result {no transistors in the check's lines}
 
 test layout-mirror-wider-ends {range_mixed, with a reference and an RF bias source of wider fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -body {
     mirror_rows [range_layout mixed]

@@ -48,6 +48,12 @@ proc finger_orders {sizes} {
     }
 }
 
+# The RF pair's units, q1's against q2's
+proc unit_order {sizes} {
+    set difference [expr {[dict get $sizes q1 units] - [dict get $sizes q2 units]}]
+    expr {$difference > 0 ? "more" : $difference < 0 ? "fewer" : "equal"}
+}
+
 # Finger counts of the tail's parts, as layout/devices.py draws them
 proc tail_parts {sizes_path} {
     close [file tempfile folder gonmix_range]
@@ -90,17 +96,19 @@ test range-least-step-inside {a key one grid step inside its least is found} -bo
     set sizes [range_sizes least]
     dict set sizes mirror tail_w 0.31
     dict set sizes lo_replica units 2
+    dict set sizes q2 units 2
     off_end $sizes least
-} -result {{lo_replica units} {mirror tail_w}}
+} -result {{q2 units} {lo_replica units} {mirror tail_w}}
 
 test range-greatest-step-inside {a key one grid step inside its greatest is found} -body {
     set sizes [range_sizes greatest]
     dict set sizes degeneration l 1.995
     dict set sizes mirror tail 99
+    dict set sizes q1 units 7
     off_end $sizes greatest
-} -result {{degeneration l} {mirror tail}}
+} -result {{q1 units} {degeneration l} {mirror tail}}
 
-test range-mixed-pair {range_mixed has the smallest pair under the widest degeneration} -body {
+test range-mixed-pair {range_mixed has the smallest transistors under the widest degeneration} -body {
     set sizes [range_sizes mixed]
     list [expr {[dict get $sizes q1 nx] == [range_end q1 nx least]}] \
         [expr {[dict get $sizes q2 nx] == [range_end q2 nx least]}] \
@@ -138,6 +146,25 @@ test range-finger-orders {either order of unequal finger widths is told apart fr
         finger_orders $sizes
     }
 } -result {{wider narrower} {narrower wider} {equal equal}}
+
+test range-mixed-units {range_mixed has fewer units of q1 than of q2, so that the layout draws a pair of unequal sides} -body {
+    set sizes [range_sizes mixed]
+    list [unit_order $sizes] [dict get $sizes q1 units] [dict get $sizes q2 units]
+} -result {fewer 1 3}
+
+test range-unequal-units {range_unequal has more units of q1 than of q2} -body {
+    set sizes [range_sizes unequal]
+    list [unit_order $sizes] [dict get $sizes q1 units] [dict get $sizes q2 units]
+} -result {more 2 1}
+
+test range-unit-orders {either order of unequal unit counts is told apart from equal ones} -body {
+    set sizes [range_sizes least]
+    lmap {q1 q2} {1 3 3 1 4 4} {
+        dict set sizes q1 units $q1
+        dict set sizes q2 units $q2
+        unit_order $sizes
+    }
+} -result {fewer more equal}
 
 test range-mixed-tail {range_mixed has a tail that is drawn in unequal parts} -body {
     set parts [tail_parts [file join $root tests cases range_mixed.tcl]]

@@ -161,6 +161,44 @@ test runs-leakage-garbled {a garbled leakage value fails} -body {
     ::runs::leakage::main [list [samples {{lo_leak_dbm = -5O}}] 1]
 } -returnCodes error -match glob -result {unparsed line*}
 
+# Mismatch groups
+
+# A group's pattern as doc/runs/mismatch.sh gives it to awk
+proc mismatch_pattern {script group} {
+    set channel [open $script r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*\\\[$group\\\]='(\[^'\]*)'\$" $text -> pattern]} {
+        error "no pattern for $group in [file tail $script]"
+    }
+    return $pattern
+}
+
+# The instances of a netlist whose mismatch the group keeps on
+proc kept_by {group names} {
+    set pattern [mismatch_pattern [file join $::here mismatch.sh] $group]
+    set lines [join [lmap name $names {string cat $name " c1 rfp e1 vss npn13G2 Nx=2"}] \n]
+    return [split [exec awk -v kept=$pattern {$0 ~ kept { print $1 }} << $lines] \n]
+}
+
+set mismatch_names {xq1 xq2 xq1_1 xq1_4 xq2_8 xq3 xq6 xq1x xq12 xre1}
+
+test runs-mismatch-pair {the pair group keeps q1 and q2, drawn whole or as units, and nothing else} -body {
+    kept_by pair $mismatch_names
+} -result {xq1 xq2 xq1_1 xq1_4 xq2_8}
+
+test runs-mismatch-hbt {the hbt group keeps every transistor, the pair's units among them} -body {
+    kept_by hbt $mismatch_names
+} -result {xq1 xq2 xq1_1 xq1_4 xq2_8 xq3 xq6}
+
+test runs-mismatch-quad {the quad group keeps the quad alone} -body {
+    kept_by quad $mismatch_names
+} -result {xq3 xq6}
+
+test runs-mismatch-no-group {a group that the script does not hold fails} -body {
+    kept_by mirror $mismatch_names
+} -returnCodes error -result {no pattern for mirror in mismatch.sh}
+
 # KLU study
 
 # A scratch project root holding a signoff idle deck, or none

@@ -17,7 +17,7 @@ foreach {name pattern} {
     not_number {*: load w is not a length in um: '1,0'}
     nx_hex {*: q1 nx is not a whole number: '0x8'}
     units_fraction {*: lo_replica units is not a whole number: '2.5'}
-    unknown_key {*: q1 has an unknown key 'mx'; its keys are nx}
+    unknown_key {*: q1 has an unknown key 'mx'; its keys are nx, units}
     load_no_length {*: load has no l}
     rppd_short {*: degeneration l 0.49 um is below the drawable 0.5 to 2.0 um}
     nx_eleven {*: q3 nx 11 is outside the drawable 1 to 10}
@@ -40,6 +40,15 @@ foreach {name pattern} {
     bias_w_off_grid {*: mirror bias_w 5.005 um is off the 10 nm grid}
     replica_zero {*: lo_replica units 0 is outside the drawable 1 to 40}
     replica_over {*: rf_replica units 41 is outside the drawable 1 to 40}
+    q1_units_missing {*: q1 has no units}
+    q2_units_missing {*: q2 has no units}
+    q1_units_garbled {*: q1 units is not a whole number: '0x4'}
+    q2_units_garbled {*: q2 units is not a whole number: '4.0'}
+    q1_units_zero {*: q1 units 0 is outside the drawable 1 to 8}
+    q2_units_zero {*: q2 units 0 is outside the drawable 1 to 8}
+    q1_units_nine {*: q1 units 9 is outside the drawable 1 to 8}
+    q2_units_nine {*: q2 units 9 is outside the drawable 1 to 8}
+    quad_units {*: q3 has an unknown key 'units'; its keys are nx}
 } {
     test sizes-refuses-$name "a sizes file with $name is refused" -body {
         ::gonmix::sizes::read [case $name]
@@ -64,8 +73,8 @@ test sizes-error-code {a refusal carries the sizes error code} -body {
 # Accepted files
 test sizes-first-cut {the first cut is read as written} -body {
     set sizes [::gonmix::sizes::read [file join $root designs mixer sizes.tcl]]
-    list [dict get $sizes q1] [dict get $sizes load] [dict get $sizes mirror]
-} -result {{nx 8} {w 1.0 l 1.5} {l 1.0 reference 1 reference_w 10.0 tail 34 tail_w 10.0 bias 1 bias_w 5.0}}
+    list [dict get $sizes q1] [dict get $sizes q2] [dict get $sizes q3] [dict get $sizes load] [dict get $sizes mirror]
+} -result {{nx 2 units 4} {nx 2 units 4} {nx 4} {w 1.0 l 1.5} {l 1.0 reference 1 reference_w 10.0 tail 34 tail_w 10.0 bias 1 bias_w 5.0}}
 
 test sizes-finger-least {mirror fingers at the kit's least width are taken} -body {
     set mirror [dict get [::gonmix::sizes::read [case finger_least]] mirror]
@@ -74,7 +83,24 @@ test sizes-finger-least {mirror fingers at the kit's least width are taken} -bod
 
 test sizes-at-limits {sizes on the edge of the drawable range are taken} -body {
     set sizes [::gonmix::sizes::read [case at_limits]]
-    list [dict get $sizes q5] [dict get $sizes q6] [dict get $sizes degeneration]
-} -result {{nx 10} {nx 1} {w 0.5 l 0.5}}
+    list [dict get $sizes q1] [dict get $sizes q2] [dict get $sizes q5] [dict get $sizes q6] [dict get $sizes degeneration]
+} -result {{nx 1 units 8} {nx 10 units 1} {nx 10} {nx 1} {w 0.5 l 0.5}}
+
+# Unit rows of the RF pair
+proc pair_rows {name} {
+    set rows [::gonmix::sizes::devices [::gonmix::sizes::read [case $name]]]
+    lmap row $rows {
+        if {![string match {q[12]*} [lindex $row 0]]} continue
+        lrange $row 0 1
+    }
+}
+
+test sizes-units-unequal {q1 in three units and q2 in one give three rows q1_N and one row q2} -body {
+    pair_rows units_unequal
+} -result {{q1_1 npn13G2} {q1_2 npn13G2} {q1_3 npn13G2} {q2 npn13G2}}
+
+test sizes-units-unequal-swapped {q1 in one unit and q2 in three give one row q1 and three rows q2_N} -body {
+    pair_rows units_unequal_swapped
+} -result {{q1 npn13G2} {q2_1 npn13G2} {q2_2 npn13G2} {q2_3 npn13G2}}
 
 cleanupTests

@@ -8,10 +8,11 @@ set -euo pipefail
 out=build/runs/mismatch
 mkdir -p $out
 
-# Devices left with mismatch on
+# Devices left with mismatch on. The RF pair may be drawn as units,
+# xq1_1 to xq1_K.
 declare -A kept=(
-    [hbt]='^xq[1-6] '
-    [pair]='^xq[12] '
+    [hbt]='^xq[1-6](_[0-9]+)? '
+    [pair]='^xq[12](_[0-9]+)? '
     [quad]='^xq[3-6] '
     [resistors]=' rppd '
 )

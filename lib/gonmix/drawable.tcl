@@ -11,10 +11,14 @@ namespace eval ::gonmix::drawable {
     # places, held by the range cells in the sign-off configuration. Each
     # mirror device has its own finger width, so that finger counts alone
     # need not hold the mirror's ratio. The PCell draws a finger under
-    # 0.3 um or off the 10 nm grid with no contacts.
+    # 0.3 um or off the 10 nm grid with no contacts. The RF pair is drawn as
+    # units of nx emitters in parallel, each an instance of its own, since
+    # the kit's npn13G2 draws its mismatch per instance whatever its Nx.
     variable ranges {
         q1 nx {whole 1 10}
+        q1 units {whole 1 8}
         q2 nx {whole 1 10}
+        q2 units {whole 1 8}
         q3 nx {whole 1 10}
         q4 nx {whole 1 10}
         q5 nx {whole 1 10}

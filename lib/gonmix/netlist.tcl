@@ -11,8 +11,11 @@ package require gonmix::sizes
 namespace eval ::gonmix::netlist {
     namespace export write text
     variable ports {vdd vss rfp rfn lop lon ifp ifn ibias}
+
+    # Each group's comment stands above its first instance. The RF pair
+    # begins at q1, or at q1_1 when q1 is drawn as units.
     variable groups {
-        q1 "RF pair" q3 "LO quad" rl1 "loads" re1 "degeneration"
+        q1 "RF pair" q1_1 "RF pair" q3 "LO quad" rl1 "loads" re1 "degeneration"
         rtp "RF and LO terminations" rlo1 "LO bias replica"
         rrf1 "RF bias replica" mref "tail and bias mirror"
     }

@@ -81,8 +81,17 @@ proc ::gonmix::sizes::devices {sizes} {
     set rows {}
     set load [dict get $sizes load]
 
+    # The RF pair's units are repeated instances, since ngspice can drop
+    # m= on a subcircuit without a word. One unit keeps the device's name.
+    foreach {name collector base emitter} {q1 c1 rfp e1  q2 c2 rfn e2} {
+        set nx [dict get $sizes $name nx]
+        set units [dict get $sizes $name units]
+        foreach unit [unit_names $name $units] {
+            lappend rows [list $unit npn13G2 [list $collector $base $emitter vss] [list Nx $nx]]
+        }
+    }
+
     foreach {name collector base emitter} {
-        q1 c1 rfp e1   q2 c2 rfn e2
         q3 ifp lop c1  q4 ifn lon c1  q5 ifn lop c2  q6 ifp lon c2
     } {
         set nx [dict get $sizes $name nx]
@@ -119,6 +128,17 @@ proc ::gonmix::sizes::devices {sizes} {
             [list w ${width}u l [dict get $mirror l]u ng $fingers]]
     }
     return $rows
+}
+
+proc ::gonmix::sizes::unit_names {name units} {
+    if {$units == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend names ${name}_$unit
+    }
+    return $names
 }
 
 # A count times a length, in the fewest decimals that hold it exactly, at

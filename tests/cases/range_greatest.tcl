@@ -1,9 +1,9 @@
-# Range case: every size at the greatest value that the drawable rule accepts, each mirror device's finger width 10.0 um among them.
+# Range case: every size at the greatest value that the drawable rule accepts, each mirror device's finger width 10.0 um and eight units a side of the RF pair among them.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 10}
-    q2 {nx 10}
+    q1 {nx 10 units 8}
+    q2 {nx 10 units 8}
     q3 {nx 10}
     q4 {nx 10}
     q5 {nx 10}

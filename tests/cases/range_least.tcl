@@ -1,9 +1,9 @@
-# Range case: every size at the least value that the drawable rule accepts, each mirror device's finger width 0.3 um among them.
+# Range case: every size at the least value that the drawable rule accepts, each mirror device's finger width 0.3 um and one unit a side of the RF pair among them.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 1}
-    q2 {nx 1}
+    q1 {nx 1 units 1}
+    q2 {nx 1 units 1}
     q3 {nx 1}
     q4 {nx 1}
     q5 {nx 1}

@@ -1,11 +1,11 @@
-# Range case: unequal transistors in both rows, a reference and an RF bias source of fingers shorter than the tail's, and a LO chain of 39 of the tallest load units that reaches below the tops of the tallest LO terminations.
+# Range case: unequal transistors in both rows, the RF pair's q1 in two units of Nx 1 against q2 in one of Nx 10, a reference and an RF bias source of fingers shorter than the tail's, and a LO chain of 39 of the tallest load units that reaches below the tops of the tallest LO terminations.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 # The chain then stands wholly left of the terminations and reaches the far one
-# under its own bottom row; the RF pair at Nx 5 puts the ring's side over the ibias riser.
+# under its own bottom row; q1's two units put the ring's side over the ibias riser.
 
 set sizes {
-    q1 {nx 5}
-    q2 {nx 10}
+    q1 {nx 1 units 2}
+    q2 {nx 10 units 1}
     q3 {nx 1}
     q4 {nx 2}
     q5 {nx 1}

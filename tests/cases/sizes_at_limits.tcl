@@ -1,9 +1,9 @@
-# Sizes case for the netlist writer tests: every size at the edge of its drawable range.
+# Sizes case for the netlist writer tests: q1 in 8 units of Nx 1, q2 in 1 unit of Nx 10, and other sizes at the edge of their drawable range.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 8}
-    q2 {nx 8}
+    q1 {nx 1 units 8}
+    q2 {nx 10 units 1}
     q3 {nx 4}
     q4 {nx 4}
     q5 {nx 10}

@@ -2,8 +2,8 @@
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 8}
-    q2 {nx 8}
+    q1 {nx 2 units 4}
+    q2 {nx 2 units 4}
     q3 {nx 4}
     q4 {nx 4}
     q5 {nx 4}

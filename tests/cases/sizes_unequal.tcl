@@ -1,9 +1,9 @@
-# Sizes case for the netlist writer tests: q3 at Nx 5 and q2 at Nx 6, rf termination 3 um wide.
+# Sizes case for the netlist writer tests: q3 at Nx 5 and q2 at Nx 6, the RF pair in one unit a side, rf termination 3 um wide.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 8}
-    q2 {nx 6}
+    q1 {nx 8 units 1}
+    q2 {nx 6 units 1}
     q3 {nx 5}
     q4 {nx 4}
     q5 {nx 4}

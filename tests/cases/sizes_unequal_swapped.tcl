@@ -1,9 +1,9 @@
-# Sizes case for the netlist writer tests: q4 at Nx 5 and q1 at Nx 6, lo termination 3 um wide.
+# Sizes case for the netlist writer tests: q4 at Nx 5 and q1 at Nx 6, the RF pair in one unit a side, lo termination 3 um wide.
 # Lengths in um. A replica is a chain of load-resistor units in series.
 
 set sizes {
-    q1 {nx 6}
-    q2 {nx 8}
+    q1 {nx 6 units 1}
+    q2 {nx 8 units 1}
     q3 {nx 4}
     q4 {nx 5}
     q5 {nx 4}

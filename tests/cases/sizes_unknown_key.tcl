@@ -3,7 +3,7 @@
 
 set sizes {
     q1 {mx 8}
-    q2 {nx 8}
+    q2 {nx 2 units 4}
     q3 {nx 4}
     q4 {nx 4}
     q5 {nx 4}
