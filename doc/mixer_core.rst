@@ -10,9 +10,10 @@ Circuit
 -------
 
 An npn13G2 pair with resistive degeneration turns the RF voltage into a
-differential current, which an npn13G2 quad commutates into rppd loads. An
-sg13_hv_nmos mirror copies the 100 uA reference into the tail and into the
-bias chains. Both bases are biased from replicas of the load, chains of
+differential current, which an npn13G2 quad commutates into rppd loads. Each
+side of the pair is four units of Nx = 2 in parallel (see Mismatch below).
+An sg13_hv_nmos mirror copies the 100 uA reference into the tail and into
+the bias chains. Both bases are biased from replicas of the load, chains of
 load-resistor units fed by a mirrored 50 uA, so the bias follows I x R_L
 over corners and the quad and pair keep their V_CE.
 
@@ -24,7 +25,7 @@ over corners and the quad and pair keep their V_CE.
      - size
    * - q1, q2 (RF pair)
      - npn13G2
-     - Nx = 8
+     - 4 units of Nx = 2 in parallel each
    * - q3 to q6 (LO quad)
      - npn13G2
      - Nx = 4
@@ -40,9 +41,15 @@ over corners and the quad and pair keep their V_CE.
    * - LO and RF bias replicas
      - rppd
      - 22 load units in series each
-   * - mref, mtail, mbias (mirror)
+   * - mref (mirror reference)
      - sg13_hv_nmos
-     - L = 1 um, fingers of 5 um, 2 : 68 : 1
+     - L = 1 um, 1 finger of 10 um
+   * - mtail (tail)
+     - sg13_hv_nmos
+     - L = 1 um, 34 fingers of 10 um
+   * - mbias (RF bias source)
+     - sg13_hv_nmos
+     - L = 1 um, 1 finger of 5 um
 
 The resistor values below come from one DC run of ``doc/runs/rppd.spice``,
 the kit's rppd at tt and 27 C with 1 mV across each resistor (``ngspice -b

@@ -787,10 +787,16 @@ foreach {name value} {word 2k nan nan infinite inf} {
 }
 
 # Parameter limits
+# In a C locale Tcl carries the environment in ASCII, and the Arabic-Indic
+# digits below would come back as question marks. The system encoding is
+# UTF-8 while the parameter is set and read.
 proc rload_parameter {value} {
+    set encoding [encoding system]
+    encoding system utf-8
     set ::env(SIGNOFF_RLOAD_DIFF) $value
     set status [catch {::gonmix::dft::parameter rload_diff} result]
     unset ::env(SIGNOFF_RLOAD_DIFF)
+    encoding system $encoding
     return -code $status $result
 }
 
