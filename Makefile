@@ -50,17 +50,18 @@ check: build
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Reference run, outside CI
-# Each bench at tt and at two mismatch samples, once as it stands and once
-# with the reference record and method of benches/dft.tcl, then each figure
-# beside the other. signoff sim exits non-zero when a row is missed, which
-# is no concern here. The comparison fails on any figure missing or beyond
-# its bound.
+# Each bench at every corner and at two mismatch samples, once as it stands
+# and once with the reference record and method of benches/dft.tcl, then
+# each figure beside the other. signoff sim exits non-zero when a row is
+# missed, which is no concern here. The comparison fails on any figure
+# missing or beyond its bound.
+JOBS ?= 2
 reference: build
 	rm -rf build/reference
 	tclsh benches/reference.tcl decks build/reference/decks
-	-signoff sim benches/reference.toml conv idle --corner tt --samples 2 -j 2 \
+	-signoff sim benches/reference.toml conv idle --samples 2 -j $(JOBS) \
 		--out build/reference/fast
-	-signoff sim benches/reference.toml conv idle --corner tt --samples 2 -j 2 \
+	-signoff sim benches/reference.toml conv idle --samples 2 -j $(JOBS) \
 		--out build/reference/reference -D decks=build/reference/decks -D record=reference
 	tclsh benches/reference.tcl compare build/reference/fast/spec build/reference/reference/spec
 

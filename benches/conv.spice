@@ -54,7 +54,7 @@ cloadn ifn 0 {cload}
 * time scale of a new plot, and interpolate() resamples each raw vector
 * onto it to third order.
 .control
-tran 0.5p 43n 3n 3p
+tran 0.5p 43n 3n 2p
 set polydegree = 3
 set original = $curplot
 linearize v(ifp)

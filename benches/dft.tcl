@@ -3,11 +3,11 @@ namespace eval ::gonmix::dft {
     # Each deck's tran line is step, settle + record, settle and the
     # maximum step, and its integration method stands in its option line.
     # dft.test holds the decks to this table. Gear damps the 24 GHz lines
-    # at these maximum steps, so they need trap. Idle's small leakage line
-    # needs 1 ps where conv's gain holds at 3 ps (CI budget, section
+    # at these maximum steps, so they need trap. The steps are the longest
+    # that hold the reference run's bounds with margin (CI budget, section
     # Levers).
     variable benches {
-        conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 3e-12 method trap}
+        conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
         idle {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
     }
 

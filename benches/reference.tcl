@@ -10,9 +10,12 @@ namespace eval ::gonmix::reference {
         idle lo_leak_dbm 0.2
     }
 
-    # The typical corner and two mismatch samples, the fewest that signoff
-    # sim runs
-    variable places {tt tt_sample_1 tt_sample_2}
+    # Every corner of the specification and two mismatch samples at tt,
+    # the fewest that signoff sim runs
+    variable places {
+        tt tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot
+        tt_sample_1 tt_sample_2
+    }
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 

@@ -575,7 +575,7 @@ proc with_table {table script} {
     return -options $options $result
 }
 
-set conv_entry {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 3e-12 method trap}
+set conv_entry {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
 set idle_entry {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
 
 test dft-record-table {the table gives each bench its own record} -body {
