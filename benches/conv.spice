@@ -45,8 +45,7 @@ rload ifp ifn {rload_diff}
 cloadp ifp 0 {cload}
 cloadn ifn 0 {cload}
 
-* KLU, see CI budget, section Levers
-* Trap, which the maximum step of the record needs
+* KLU and trap, see CI budget, section Levers
 .option method=trap klu
 
 * Record and sample grid as set in benches/dft.tcl

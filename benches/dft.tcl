@@ -2,13 +2,15 @@ namespace eval ::gonmix::dft {
     # Record of each bench
     # Each deck's tran line is step, settle + record, settle and the
     # maximum step, and its integration method stands in its option line.
-    # dft.test holds the decks to this table. Gear damps the 24 GHz lines
-    # at these maximum steps, so they need trap. The steps are the longest
-    # that hold the reference run's bounds with margin (CI budget, section
+    # dft.test holds the decks to this table. conv's step needs trap,
+    # because gear damps the 24 GHz lines at steps of 2 ps and more. At the
+    # cold corners trap and gear settle on supply currents some uA apart,
+    # and idle must read within 1 uA of the reference run, which uses gear,
+    # so idle takes gear at the reference's step (CI budget, section
     # Levers).
     variable benches {
         conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
-        idle {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
+        idle {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
     }
 
     # Record of the reference run, which benches/reference.tcl writes into

@@ -27,16 +27,15 @@ rload ifp ifn {rload_diff}
 cloadp ifp 0 {cload}
 cloadn ifn 0 {cload}
 
-* KLU, see CI budget, section Levers
-* Trap, which the maximum step of the record needs
-.option method=trap klu
+* KLU and gear, see CI budget, section Levers
+.option method=gear klu
 
 * Record and sample grid as set in benches/dft.tcl
 * linearize interpolates to first order. Here it only makes the uniform
 * time scale of a new plot, and interpolate() resamples each raw vector
 * onto it to third order.
 .control
-tran 0.5p 10n 5n 1p
+tran 0.5p 8n 3n 0.5p
 set polydegree = 3
 set original = $curplot
 linearize v(ifp)

@@ -3,7 +3,9 @@ Design review
 
 The architecture's design review found twelve ways in which the plan could
 fail (R1 to R12), a second review of the plan added four cases (S1 to S4),
-and a review of the sizing path added five more (T1 to T5). These tables
+a review of the sizing path added five more (T1 to T5), and a review of the
+shorter benches, the mirror's finger widths and the RF pair's units added
+nine (U1 to U9). These tables
 keep each of them with the fix that the project made and the test or run
 that covers it. Where the covering part is not built yet, the row names the
 part and its row in ``signoff/pending``. Each figure names the run that
@@ -188,12 +190,13 @@ Cases of the second review
    * - S3
      - A specification off the 25 MHz grid leaves the IF tone with a part
        period in the record, which reads -2.3 to +1.8 dB wrong.
-     - Handled in part. ``benches/dft.tcl`` refuses a frequency that is not
-       on a bin of the record, so such a run fails rather than reads wrong.
-       The specification reader, which is to derive the record from the
-       specification and refuse one that needs more than the longest
+     - Handled in part. ``benches/dft.tcl`` refuses a record that holds no
+       whole number of periods of a tone that the bench drives or reads,
+       before any figure is read, so such a run fails rather than reads
+       wrong. The specification reader, which is to derive the record from
+       the specification and refuse one that needs more than the longest
        record, is not built yet.
-     - ``tests/dft.test`` (a tone off the record's grid must fail).
+     - ``tests/dft.test`` (``dft-coherent-*`` and ``dft-post-off-grid``).
        ``gonmix:sizing:theory`` for the reader.
    * - S4
      - The cascade budget applies Friis to voltage gains, where it needs
@@ -241,9 +244,12 @@ Cases of the review of the sizing path
        failed LVS on the tail width (340 um against 335 um).
      - Four range cells from ``tests/cases/range_*.tcl`` (every key at its
        least, every key at its greatest, the Nx 1 pair under a 10 um
-       degeneration with chains of 24 and 23 units and a tail of 67
-       fingers in two unequal rows, and unequal transistors in both rows
-       with an LO chain of 39 of the tallest load units) are built by ``make build`` and listed in
+       degeneration with q1 in one unit against q2 in three, chains of 24
+       and 23 units, a tail of 67 fingers in two unequal rows and mirror
+       ends wider than the tail, and unequal transistors in both rows with
+       q1 in two units against q2 in one, an LO chain of 39 of the tallest
+       load units and mirror ends narrower than the tail) are
+       built by ``make build`` and listed in
        ``signoff/mixer.toml``, so every ``signoff run`` holds them to DRC
        and LVS. The plan asks for a configuration of their own; a
        configuration must include the locked limits of its own name, and
@@ -278,14 +284,18 @@ Cases of the review of the sizing path
      - An idle record of 5 ns holds whole LO periods only on a 200 MHz
        grid, so an LO of 24.1 GHz would void every idle run.
      - medium
-     - Not built yet in the reader. The idle bench today keeps 40 ns, on
-       which an LO of 24.1 GHz or 24.125 GHz completes whole periods; a DFT
-       case reads the idle figures at both. The rule for the reader (each
-       bench's record from the specification's frequencies, 40 ns for
-       conv, compression and two-tone, the shortest record of at least 5 ns
-       of whole LO periods for idle, and a test at both LO frequencies) is
-       in the reason of the theory row.
-     - ``tests/dft.test`` (``dft-post-idle-lo-24.1e9`` and ``dft-post-idle-lo-24.125e9``). ``gonmix:sizing:theory``.
+     - Not built yet in the reader. The idle bench now keeps 5 ns, and the
+       post script refuses a record that holds no whole number of periods
+       of the LO, so an idle run at 24.1 GHz or 24.125 GHz fails rather
+       than reads wrong. The same figures read correctly on a 10 ns record.
+       The rule for the reader (each bench's record from the
+       specification's frequencies, 40 ns for conv, compression and
+       two-tone, the shortest record of at least 5 ns of whole LO periods
+       for idle, and a test at the LO frequencies of the theory row) is in
+       the reason of the theory row.
+     - ``tests/dft.test`` (``dft-post-idle-lo-24.1e9``,
+       ``dft-post-idle-lo-24.125e9`` and their 10 ns cases).
+       ``gonmix:sizing:theory``.
    * - T5
      - Sizing another specification would overwrite the signed-off block.
      - medium
@@ -294,3 +304,120 @@ Cases of the review of the sizing path
        ``designs/mixer/`` is written only from a specification whose
        limits equal the locked table, with a test.
      - ``gonmix:sizing:search``.
+
+Cases of the review of the bench and mirror change
+--------------------------------------------------
+
+The shorter bench records, the mirror's finger width per device and the RF
+pair drawn as units were reviewed against the specification and the plan
+alone, on decks and calculations of the review's own. The approximate core
+of those decks has ideal loads and a fixed bias, so its figures are no
+figures of ``mixer_core``; they show the size and sense of each effect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - resolution
+     - covered by
+   * - U1
+     - A 5 ns idle record holds whole LO periods only for an LO on the
+       200 MHz grid, so at 24.1 GHz every idle run would be void. On the
+       0.5 ps grid the shortest whole records are 5, 8, 10, 20 and 40 ns
+       (8 ns at 24.125 GHz, 40 ns at 24.025 GHz).
+     - medium
+     - The bench keeps 5 ns, which holds 120 periods of the locked LO of
+       24.0 GHz. The post script refuses a record that holds no whole
+       number of periods of a tone, so another LO fails the run and is
+       never read wrong. The reader, which is to set idle's record from
+       the specification (T4), now has 24.025 GHz in its cases as well.
+     - ``tests/dft.test`` (``dft-coherent-idle-*``,
+       ``dft-post-idle-lo-24.1e9``, ``dft-post-idle-lo-24.125e9`` and
+       their 10 ns cases). ``gonmix:sizing:theory``.
+   * - U2
+     - Trap at 3 ps reads compression optimistic. In the review's core
+       the gain error grew from +0.004 dB at -40 dBm to +0.040 dB at
+       -9 dBm, P1dB read -10.44 dBm against -10.56 dBm at 0.5 ps with
+       gear, and vce_max read 6.6 mV low at -9 dBm. The reference run
+       does not hold p1db_dbm or vce_max_v.
+     - medium
+     - Not built yet. The compression bench of the next issue runs at a
+       maximum step of 1 ps or less (trap at 1 ps read within 0.003 dB of
+       the reference in the review's core), and the reference run gains
+       p1db_dbm and vce_max_v with their bounds.
+     - ``mixer:spec:input_p1db`` and ``mixer:spec:hbt_vce``.
+   * - U3
+     - Cubic resampling across a 3 ps step could alias into the IF lines
+       or the 24 GHz lines.
+     - low
+     - None seen. In the review's core conv at 3 ps read the 100 MHz gain
+       0.006 dB and the 8 GHz line 0.031 dB off the reference. On
+       ``mixer_core`` the reference run below holds gain and bandwidth.
+     - ``make reference`` (CI budget, section Reference run).
+   * - U4
+     - The idd bound of 0.001 mA is finer than the reference's own step
+       error. In the review's core idd read 3.51594 mA at 0.5 ps with gear
+       and 3.51870 mA at 0.05 ps with trap.
+     - low
+     - The bound stays as the repair set it. A fast idd that moved past it
+       would fail the reference run, which would then need a study of the
+       step, not a wider bound.
+     - ``make reference``.
+   * - U5
+     - The 5 um bias source carries 0.5086 of the 10 um reference's
+       current at 27 C, 0.5180 at -40 C and 0.5005 at 125 C, at equal
+       V_GS and V_DS. That is at most 1.8 uA of supply current, but the
+       replica chains' current moves 3.6 % over temperature, about 24 mV
+       of bias at the cold corners where V_CE is tightest.
+     - low
+     - The supply current row has 0.3 mA of margin. The V_CE guard is
+       judged by hbt_vce once the compression bench exists. The process
+       file is to characterise the mirror device at each finger width
+       that the mirror uses.
+     - ``mixer:spec:hbt_vce``, ``gonmix:process:characterise``.
+   * - U6
+     - Four units of Nx = 2 per side could cost f_T, capacitance or gain
+       against one Nx = 8.
+     - low
+     - Accepted. In the review's core f_T fell from 194 to 189 GHz at
+       1.7 mA, the collector capacitance rose by 3.5 fF, and the gain fell
+       by 0.036 dB. The extracted figures of the core's page include the
+       units and their wiring.
+     - The spec rows at all seven corners.
+   * - U7
+     - The kit draws the HBT's mismatch once per instance whatever its Nx,
+       so the split earns a lower leakage that silicon, whose mismatch
+       scales with emitter area, may not give. Over 120 seeds of a kit
+       deck the spread of the pair's current ratio fell by 2.25 times.
+     - high
+     - Kept, and written down plainly on the core's page. Sign-off judges
+       the kit's model, and a pair of units is the common practice for
+       matching. We do not know which emitter size the kit's 10 % spread
+       was fitted to, so the split's gain in silicon lies anywhere between
+       none and the model's. No test in this flow can hold it.
+     - The core's page, section Mismatch.
+   * - U8
+     - The 40-sample statistic is itself a random figure. If the leakage
+       is the modulus of a real Gaussian, one sample's dBm figure has a
+       spread of 9.6 dB, mean plus three sigma over 40 samples has a
+       spread of 4.5 dB from one set of seeds to another, and a design
+       needs a median statistic of -38.6 dBm to pass 95 % of seed sets.
+     - high
+     - The first cut's statistic with one instance per side was luck of
+       the draw: the same benches read it -33.93 dBm before the mirror
+       change and -29.78 dBm after, when the instance list, and so every
+       sample's draw, changed. With four units per side the extracted core
+       reads the figure that the core's page gives, under the -38.6 dBm
+       that a reliable pass needs.
+     - ``mixer:spec:lo_leakage_mc``. The core's page, section Mismatch.
+   * - U9
+     - Some mismatch samples of the review's core found no operating point
+       (2 of 80 seeds), and a sample without figures must fail the row.
+     - medium
+     - Sign-off fails a row when a run gives no figure. All 40 samples of
+       the extracted core printed their figures in the run that the
+       core's page gives.
+     - ``mixer:spec:lo_leakage_mc``.

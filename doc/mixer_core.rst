@@ -107,21 +107,25 @@ Layout
 ``layout/devices.py`` draws each distinct device once from the kit's PCells,
 and ``layout/mixer_core.tcl`` places and wires them in Magic. The LO quad
 sits in the middle in the order q3 q4 q6 q5, so that ifp and ifn see the
-same wiring, with the RF pair below it and the loads above. Each HBT group
-has a closed ptap ring tied to vss. The LO termination and its bias chain
-are on the left, the RF termination and its chain on the right, and the
-mirror runs along the bottom in one row for each part of the tail, here two
-parts of 34 fingers. Sign-off gives the core's area as 3774.4 um2 against the 20000 um2
-of the core_area row (``mixer_core.area_um2`` from ``signoff run
-signoff/mixer.toml --only lvs`` on commit ``b8b2f27``). It gives no width or
-height. The area is that of the bounding box of the GDS over all layers,
-which ``doc/runs/core_box.py`` in KLayout reads as 93.45 um x 40.39 um on
-the same build.
+same wiring, with the RF pair below it and the loads above. The pair's row
+holds q1's four units on the left and q2's on the right, mirrored about the
+middle. Each HBT group has a closed ptap ring tied to vss. The LO
+termination and its bias chain are on the left, the RF termination and its
+chain on the right, and the mirror runs along the bottom in one row for
+each part of the tail, here one row of 34 fingers with the reference at its
+start and the RF bias source at its end. Devices of unequal finger width in
+a row share one gate top. Sign-off gives the core's area as 4442.3 um2
+against the 20000 um2 of the core_area row (``mixer_core.area_um2`` from
+the timed ``.ci/run`` of commit ``75b7407`` that the document titled "CI
+budget" gives). It gives no width or height. The area is that of the
+bounding box of the GDS over all layers, which ``doc/runs/core_box.py`` in
+KLayout reads as 116.32 um x 38.19 um on commit ``75b7407``.
 
-Each RF emitter reaches its degeneration resistor over a metal3 plate as
-wide as the resistor, and a metal2 and metal3 plate joins the two resistors'
-lower ends, with cuts along the whole resistor ends. The tail therefore adds
-little to the differential degeneration (see Wire resistance below).
+Each side's emitters join on one metal3 plate across its units, which comes
+down to its degeneration resistor through a neck as wide as the resistor. A
+metal2 and metal3 plate joins the two resistors' lower ends, with cuts along
+the whole resistor ends. The tail therefore adds little to the differential
+degeneration (see Wire resistance below).
 
 The same scripts take every size that the drawable rule
 ``lib/gonmix/drawable.tcl`` accepts. Every pitch comes from the cells'
@@ -132,12 +136,14 @@ ends of the rule and checked for DRC and LVS in every sign-off run beside
 the core. Sizes between those ends are not all drawn.
 
 The extracted capacitance of each differential net, coupling included, is
-matched between its two sides to within 0.4 fF. The table comes from
-``signoff extract signoff/mixer.toml`` on commit ``b8b2f27``, with each
-net's capacitors in ``build/extracted/mixer_core.spice`` summed by
-``tclsh doc/runs/net_capacitance.tcl build/extracted/mixer_core.spice ifp
-ifn lop lon rfp rfn c1 c2 e1 e2``. A capacitor between two nets counts on
-both.
+matched between its two sides to within 0.3 fF. The table comes from
+``signoff extract signoff/mixer.toml`` on commit ``75b7407``, with each
+net's capacitors in ``build/extracted/mixer_core.spice`` summed by ``tclsh
+doc/runs/net_capacitance.tcl build/extracted/mixer_core.spice ifp ifn lop
+lon rfp rfn c1 c2 e1 e2``. A capacitor between two nets counts on both.
+Against the same run on commit ``b8b2f27``, whose pair was one transistor a
+side, the wiring of the four units adds about 10 fF to each of rfp, rfn, e1
+and e2 and 7 fF to c1 and c2.
 
 .. list-table:: Extracted capacitance on each net
    :header-rows: 1
@@ -146,20 +152,20 @@ both.
      - first
      - second
    * - ifp, ifn
+     - 7.18 fF
      - 7.19 fF
-     - 7.20 fF
    * - lop, lon
-     - 15.34 fF
-     - 15.09 fF
+     - 17.51 fF
+     - 17.23 fF
    * - rfp, rfn
-     - 13.69 fF
-     - 13.33 fF
+     - 23.24 fF
+     - 23.31 fF
    * - c1, c2
-     - 9.40 fF
-     - 9.31 fF
+     - 16.06 fF
+     - 15.98 fF
    * - e1, e2
-     - 10.29 fF
-     - 10.30 fF
+     - 20.55 fF
+     - 20.58 fF
 
 Figures at each corner
 ----------------------

@@ -576,7 +576,7 @@ proc with_table {table script} {
 }
 
 set conv_entry {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
-set idle_entry {settle 5e-9 record 5e-9 step 0.5e-12 maximum_step 1e-12 method trap}
+set idle_entry {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
 
 test dft-record-table {the table gives each bench its own record} -body {
     list [::gonmix::dft::record_of conv] [::gonmix::dft::record_of idle]
@@ -642,7 +642,7 @@ foreach {name fraction code} {within 0.005 0 past 0.02 1} {
     test dft-record-step-grid-$name "a record $fraction of a step off the grid" -body {
         set entry [dict replace $idle_entry record [expr {5e-9 + $fraction * 0.5e-12}]]
         with_table [list conv $conv_entry idle $entry] {dict get [::gonmix::dft::record_of idle] method}
-    } -returnCodes $code -match glob -result [expr {$code ? "the record of idle, * s, is no whole number of 5e-13 s steps" : "trap"}]
+    } -returnCodes $code -match glob -result [expr {$code ? "the record of idle, * s, is no whole number of 5e-13 s steps" : [dict get $idle_entry method]}]
 }
 
 test dft-post-refuses-missing-record {post of idle without idle in the table fails before reading a file} -body {
@@ -741,7 +741,7 @@ test dft-post-conv-bound {a bandwidth past the top line prints the top line and 
 } -result {0 {{gain_db = 12.0411} {if_bw_ghz = 8} {note: if_bw_ghz is a lower bound, the gain at the top line (8 GHz) is still within 3 dB}} {}}
 
 # The one case at full size, the bench run from t = 0 on the grid of its
-# tran line. The supply is off for 1 ns, then has an inrush current and a
+# tran line. The supply is off for 0.5 ns, then has an inrush current and a
 # start-up burst on the IF that die out before the record's start.
 test dft-post-idle-full {idle on a full record with a start-up prints the hand figures} -body {
     set entry [::gonmix::dft::record_of idle]
@@ -752,10 +752,10 @@ test dft-post-idle-full {idle on a full record with a start-up prints the hand f
     set vif {}
     set ivdd {}
     foreach t [dict get $waveform time] x [dict get $waveform vif] i [dict get $waveform ivdd] {
-        if {$t < 1e-9} {
+        if {$t < 0.5e-9} {
             set i 0.0
         } else {
-            set i [expr {$i - 20e-3 * exp(-($t - 1e-9) / 0.3e-9)}]
+            set i [expr {$i - 20e-3 * exp(-($t - 0.5e-9) / 0.2e-9)}]
         }
         if {$t < $start - 0.5 * $step} {
             set x [expr {$x + 0.05 * sin(2 * $pi * 24e9 * $t)}]

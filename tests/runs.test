@@ -229,4 +229,34 @@ test runs-klu-no-option {the KLU study fails on a deck without the KLU option li
     run_klu [klu_root "* idle\n.option method=gear\n.end"]
 } -match glob -result {1 {klu: * has no KLU option line*}}
 
+# Pair units study
+
+proc pair_root {sizes} {
+    close [file tempfile root gonmix_pair]
+    file delete $root
+    file mkdir [file join $root designs mixer]
+    set channel [open [file join $root designs mixer sizes.tcl] w]
+    puts -nonewline $channel $sizes
+    close $channel
+    return $root
+}
+
+proc run_pair_units {root units} {
+    set status [catch {exec env UNITS=$units bash -c "cd [list $root] && bash [list [file join $::here pair_units.sh]]"} message]
+    file delete -force $root
+    return [list $status $message]
+}
+
+test runs-pair-units-not-dividing {a unit count that does not divide eight emitters fails} -body {
+    run_pair_units [pair_root "set sizes {\n    q1 {nx 2 units 4}\n    q2 {nx 2 units 4}\n}\n"] 3
+} -match glob -result {1 {pair_units: 3 units do not divide eight emitters*}}
+
+test runs-pair-units-no-units {sizes whose pair has no units key fail} -body {
+    run_pair_units [pair_root "set sizes {\n    q1 {nx 8}\n    q2 {nx 8}\n}\n"] 4
+} -match glob -result {1 {pair_units: designs/mixer/sizes.tcl has no q1 and q2 lines of nx and units*}}
+
+test runs-pair-units-one-side {sizes with units on one side of the pair fail} -body {
+    run_pair_units [pair_root "set sizes {\n    q1 {nx 2 units 4}\n    q2 {nx 8}\n}\n"] 4
+} -match glob -result {1 {pair_units: designs/mixer/sizes.tcl has no q1 and q2 lines of nx and units*}}
+
 cleanupTests
