@@ -259,4 +259,56 @@ test runs-pair-units-one-side {sizes with units on one side of the pair fail} -b
     run_pair_units [pair_root "set sizes {\n    q1 {nx 2 units 4}\n    q2 {nx 8}\n}\n"] 4
 } -match glob -result {1 {pair_units: designs/mixer/sizes.tcl has no q1 and q2 lines of nx and units*}}
 
+# Step study
+
+proc steps_root {deck} {
+    close [file tempfile root gonmix_steps]
+    file delete $root
+    set folder [file join $root build reference fast spec idle tt]
+    file mkdir $folder
+    if {$deck ne ""} {
+        set channel [open [file join $folder run.sp] w]
+        puts $channel $deck
+        close $channel
+        close [open [file join $folder cells.spice] w]
+    }
+    return $root
+}
+
+proc run_steps {root arguments} {
+    set status [catch {exec bash -c "cd [list $root] && bash [list [file join $::here steps.sh]] $arguments"} message]
+    file delete -force $root
+    return [list $status $message]
+}
+
+set steps_deck "* idle\n.option method=gear klu\n.control\ntran 0.5p 8n 3n 0.5p\n.endc"
+
+test runs-steps-usage {the step study without its five arguments prints its usage} -body {
+    run_steps [steps_root $steps_deck] "idle tt"
+} -match glob -result {1 {usage: bash doc/runs/steps.sh *}}
+
+test runs-steps-no-run {the step study fails without the reference run's folder} -body {
+    run_steps [steps_root ""] "idle tt case 'tran 0.5p 8n 3n 1p' trap"
+} -match glob -result {1 {steps: no build/reference/fast/spec/idle/tt/run.sp; run make reference first*}}
+
+test runs-steps-short-tran {a tran line without its maximum step fails} -body {
+    run_steps [steps_root $steps_deck] "idle tt case 'tran 0.5p 8n 3n' trap"
+} -match glob -result {1 {steps: 'tran 0.5p 8n 3n' is no tran line of step, stop, start and maximum step*}}
+
+test runs-steps-long-tran {a tran line with a fifth value fails} -body {
+    run_steps [steps_root $steps_deck] "idle tt case 'tran 0.5p 8n 3n 1p uic' trap"
+} -match glob -result {1 {steps: 'tran 0.5p 8n 3n 1p uic' is no tran line*}}
+
+test runs-steps-method {a method other than trap or gear fails} -body {
+    run_steps [steps_root $steps_deck] "idle tt case 'tran 0.5p 8n 3n 1p' euler"
+} -match glob -result {1 {steps: method euler is not trap or gear*}}
+
+test runs-steps-two-tran {a deck with two tran lines fails} -body {
+    run_steps [steps_root "$steps_deck\ntran 1p 2n"] "idle tt case 'tran 0.5p 8n 3n 1p' trap"
+} -match glob -result {1 {steps: * holds no single tran line*}}
+
+test runs-steps-no-option {a deck without the method's option line fails} -body {
+    run_steps [steps_root "* idle\n.control\ntran 0.5p 8n 3n 0.5p\n.endc"] "idle tt case 'tran 0.5p 8n 3n 1p' trap"
+} -match glob -result {1 {steps: * holds no single option line of a method*}}
+
 cleanupTests
