@@ -308,11 +308,14 @@ Cases of the review of the sizing path
 Cases of the review of the bench and mirror change
 --------------------------------------------------
 
-The shorter bench records, the mirror's finger width per device and the RF
-pair drawn as units were reviewed against the specification and the plan
-alone, on decks and calculations of the review's own. The approximate core
-of those decks has ideal loads and a fixed bias, so its figures are no
-figures of ``mixer_core``; they show the size and sense of each effect.
+This review took the specification, the plan and a note of the change as
+first proposed: shorter bench records with idle at trap and 1 ps after a
+5 ns settle, the mirror's finger width per device and the RF pair drawn as
+units. It worked each case on decks and calculations of its own, without
+the project's code. The approximate core of those decks has ideal loads and
+a fixed bias, so its figures show the size and sense of each effect and
+are no figures of ``mixer_core``. The later change of idle to gear at
+0.5 ps after a 3 ns settle (U4) was not put to the review again.
 
 .. list-table::
    :header-rows: 1
@@ -355,16 +358,22 @@ figures of ``mixer_core``; they show the size and sense of each effect.
      - low
      - None seen. In the review's core conv at 3 ps read the 100 MHz gain
        0.006 dB and the 8 GHz line 0.031 dB off the reference. On
-       ``mixer_core`` the reference run below holds gain and bandwidth.
-     - ``make reference`` (CI budget, section Reference run).
+       ``mixer_core`` 3 ps read the gain up to 0.030 dB high, so conv runs
+       at 2 ps, and the reference run holds its gain within 0.0099 dB and
+       its bandwidth within 0.0055 GHz at every corner.
+     - ``make reference`` (CI budget, sections Reference run and Levers).
    * - U4
      - The idd bound of 0.001 mA is finer than the reference's own step
        error. In the review's core idd read 3.51594 mA at 0.5 ps with gear
        and 3.51870 mA at 0.05 ps with trap.
      - low
-     - The bound stays as the repair set it. A fast idd that moved past it
-       would fail the reference run, which would then need a study of the
-       step, not a wider bound.
+     - The bound stays as the repair set it. The case came true: with trap
+       at 1 ps the reference run of commit ``75b7407`` read idd 1.8 to
+       3.6 uA under the reference at the three cold corners, and trap and
+       gear settle about 2 uA apart even at 0.25 ps. idle now takes gear at
+       the reference's 0.5 ps step after a 3 ns settle, and the reference
+       run holds it within 0.3 uA at every corner (CI budget, section
+       Levers).
      - ``make reference``.
    * - U5
      - The 5 um bias source carries 0.5086 of the 10 um reference's
@@ -407,11 +416,11 @@ figures of ``mixer_core``; they show the size and sense of each effect.
        needs a median statistic of -38.6 dBm to pass 95 % of seed sets.
      - high
      - The first cut's statistic with one instance per side was luck of
-       the draw: the same benches read it -33.93 dBm before the mirror
-       change and -29.78 dBm after, when the instance list, and so every
-       sample's draw, changed. With four units per side the extracted core
-       reads the figure that the core's page gives, under the -38.6 dBm
-       that a reliable pass needs.
+       the draw: the extracted core read it -33.93 dBm on commit
+       ``ac63e67`` and -29.78 dBm on commit ``ac1bdb1``, after the mirror
+       change had changed the instance list and so every sample's draw.
+       With four units per side it reads -42.16 dBm (the core's page,
+       section Mismatch), under the -38.6 dBm that a reliable pass needs.
      - ``mixer:spec:lo_leakage_mc``. The core's page, section Mismatch.
    * - U9
      - Some mismatch samples of the review's core found no operating point

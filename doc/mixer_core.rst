@@ -170,11 +170,13 @@ and e2 and 7 fF to c1 and c2.
 Figures at each corner
 ----------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit
-``7710adb`` under ``taskset -c 0,1``, which ran the whole ``signoff run
-signoff/mixer.toml`` on the extracted core (capacitance only, the default
-extraction). The verdict was SIGNOFF OPEN, with drc, lvs and pex passing and
-only the two rows of the compression bench open.
+The figures below come from the timed ``.ci/run`` on a clean clone of
+commit ``092e3aa`` that the document titled "CI budget" gives, which ran
+the whole ``signoff run signoff/mixer.toml`` on the extracted core
+(capacitance only, the default extraction). The verdict was SIGNOFF OPEN,
+with drc, lvs and pex passing and only the two rows of the compression
+bench open. The reference run of the same document holds each figure of
+these benches to a run at a 0.5 ps step with gear, at every corner.
 
 .. list-table:: Extracted core, first cut
    :header-rows: 1
@@ -185,56 +187,64 @@ only the two rows of the compression bench open.
      - idd_ma
      - lo_leak_dbm
    * - tt
-     - 12.41
-     - 2.73
-     - 3.589
-     - -90.5
-   * - tt_cold
-     - 13.08
-     - 2.74
-     - 3.592
-     - -91.7
-   * - tt_hot
-     - 11.46
+     - 12.38
      - 2.69
      - 3.586
-     - -89.2
+     - -87.6
+   * - tt_cold
+     - 13.06
+     - 2.71
+     - 3.586
+     - -88.5
+   * - tt_hot
+     - 11.41
+     - 2.65
+     - 3.585
+     - -86.9
    * - slow_cold
-     - 13.00
-     - 2.53
-     - 3.484
-     - -88.7
+     - 13.05
+     - 2.50
+     - 3.482
+     - -85.9
    * - slow_hot
-     - 11.31
-     - 2.49
-     - 3.443
-     - -87.7
+     - 11.30
+     - 2.46
+     - 3.446
+     - -85.5
    * - fast_cold
-     - 13.23
-     - 2.99
-     - 3.683
-     - -92.6
+     - 13.11
+     - 2.96
+     - 3.675
+     - -89.4
    * - fast_hot
-     - 11.50
-     - 2.92
-     - 3.670
-     - -91.3
+     - 11.40
+     - 2.89
+     - 3.667
+     - -88.8
    * - limit
      - at least 10
      - at least 1
      - at most 4
      - at most -30
 
-Over 40 mismatch samples at tt, the LO leakage is -33.93 dBm as mean plus
-three sigma, against at most -30 dBm. Gain is the tight row, with 1.31 dB of
-margin at slow_hot. Input P1dB and the HBT V_CE come with the compression
-bench of the next issue.
+Over 40 mismatch samples at tt, the LO leakage is -42.16 dBm as mean plus
+three sigma, against at most -30 dBm (see Mismatch below). Gain is the
+tight row, with 1.30 dB of margin at slow_hot. Input P1dB and the HBT V_CE
+come with the compression bench of the next issue.
+
+Against the first cut of commit ``ac63e67``, with one transistor a side of
+the pair, a tail of 68 fingers of 5 um and the 50 ns benches, the gain at
+slow_hot is 0.01 dB lower, the bandwidth at slow_hot 0.03 GHz lower, the
+supply current at fast_cold 0.008 mA lower and the leakage at slow_hot
+2.2 dB higher. Both the benches and the circuit changed between the two,
+so these differences are no figure of either change alone.
 
 The schematic figures below come from ``signoff sim signoff/mixer.toml conv
-idle --schematic --samples 0`` on a clone of commit ``b8b2f27``, whose
-sizes, netlist and benches are those of ``7710adb``. ``--samples 0`` leaves out the
-mismatch row. Both sides of the schematic are equal, so its LO leakage is
-the numerical floor of the DFT and no figure of the circuit.
+idle --schematic --samples 0`` on a clean clone of commit ``242c732``, whose
+sizes, netlist and benches are those of ``092e3aa``. ``--samples 0`` leaves
+out the mismatch row. Both sides of the schematic are equal, so its LO
+leakage is the numerical floor of the simulation and no figure of the
+circuit.
 
 .. list-table:: Schematic, first cut
    :header-rows: 1
@@ -245,46 +255,46 @@ the numerical floor of the DFT and no figure of the circuit.
      - idd_ma
      - lo_leak_dbm
    * - tt
-     - 12.45
-     - 2.92
-     - 3.589
-     - -270.2
+     - 12.41
+     - 2.91
+     - 3.585
+     - -193.0
    * - tt_cold
-     - 13.14
-     - 2.93
-     - 3.592
-     - -264.6
+     - 13.09
+     - 2.92
+     - 3.585
+     - -190.1
    * - tt_hot
-     - 11.50
-     - 2.87
-     - 3.587
-     - -280.8
+     - 11.46
+     - 2.86
+     - 3.585
+     - -196.4
    * - slow_cold
-     - 12.93
-     - 2.71
-     - 3.484
-     - -266.8
+     - 12.91
+     - 2.69
+     - 3.483
+     - -183.9
    * - slow_hot
-     - 11.33
-     - 2.66
-     - 3.443
-     - -273.0
+     - 11.30
+     - 2.64
+     - 3.446
+     - -200.6
    * - fast_cold
-     - 13.35
+     - 13.31
      - 3.18
-     - 3.683
-     - -268.3
+     - 3.674
+     - -194.0
    * - fast_hot
-     - 11.58
-     - 3.12
-     - 3.670
-     - -275.1
+     - 11.53
+     - 3.11
+     - 3.667
+     - -197.2
 
-Against the extracted core above, the extraction costs 0.02 to 0.06 dB of
-gain at the three tt corners and at slow_hot, and 0.08 to 0.12 dB at the
-fast corners. At slow_cold the extracted core reads 0.07 dB above the
-schematic. The IF bandwidth falls by 0.17 to 0.20 GHz, from 2.92 to
-2.73 GHz at tt, and the supply current agrees to within 0.001 mA.
+Against the extracted core above, the extraction costs 0.01 to 0.05 dB of
+gain at the three tt corners and at slow_hot, and 0.14 to 0.20 dB at the
+fast corners. At slow_cold the extracted core reads 0.14 dB above the
+schematic. The IF bandwidth falls by 0.18 to 0.22 GHz, from 2.91 to
+2.69 GHz at tt, and the supply current agrees to within 0.0014 mA.
 
 Hand checks
 -----------
@@ -303,23 +313,24 @@ it is held against a sine of known amplitude in the DFT tests.
    * - gain_db
      - (2/pi) x R_side / (R_E + r_e + r_E,model), with R_side = 455 ohm
        parallel 1 kohm = 313 ohm, R_E = 25 ohm, r_e = V_T / 1.7 mA =
-       15.2 ohm, r_E,model = 3.6 ohm
+       15.2 ohm, r_E,model = 3.6 ohm (four units of 14.3 ohm in
+       parallel)
      - 13.2 dB
-     - 12.41 dB
+     - 12.38 dB
    * - if_bw_ghz
      - 1 / (2 pi R_side C), with C = 150 fF of load, 13 fF of collector
        junctions of two Nx = 4 quad devices at their bias, and 7 fF of
        extracted wiring
      - 2.98 GHz
-     - 2.73 GHz
+     - 2.69 GHz
    * - idd_ma
      - tail 3.4 mA, bias chains 0.05 mA, reference 0.1 mA
      - 3.55 mA
-     - 3.589 mA
+     - 3.586 mA
    * - lo_leak_dbm
      - none
      -
-     - -90.5 dBm
+     - -87.6 dBm
 
 The gain reads 0.8 dB under the small-signal estimate, which leaves out the
 quad's finite switching time at 0 dBm of LO.
@@ -329,13 +340,55 @@ Mismatch
 
 The LO leakage under mismatch comes almost wholly from the RF pair. An
 imbalance of the pair's DC currents is commutated to the LO frequency at the
-IF. We ran twelve mismatch samples of the schematic idle bench at tt, with
-the seeds 1 to 12 that ``signoff sim`` draws first, in four configurations.
-Each has mismatch on in one group of devices and off in all others through
-the kit's per-instance switch ``mm_ok=0``. The sg13_hv_nmos mirror has its
-mismatch off in all four. The runs are ``bash doc/runs/mismatch.sh`` on a
-clone of commit ``b8b2f27``, which writes the four schematics and runs
-``signoff sim doc/runs/mismatch.toml idle -D group=GROUP --schematic
+IF. The kit draws the npn13G2's mismatch as a 10 % spread of emitter area
+once per instance, whatever its Nx, so the pair is drawn as units in
+parallel, four of Nx = 2 a side, and the kit averages their spreads. In
+silicon, mismatch scales with the total emitter area, which the split
+leaves as it was. We do not know which emitter size the kit's 10 % was
+fitted to, so what the split gains in silicon lies anywhere between nothing
+and what the model credits. The design review (case U7) keeps this as a
+known weakness.
+
+.. list-table:: LO leakage statistic over the 40 samples at tt, schematic
+   :header-rows: 1
+
+   * - pair, each side
+     - mean plus three sigma
+   * - one transistor of Nx = 8
+     - -30.25 dBm
+   * - two units of Nx = 4
+     - -33.19 dBm
+   * - four units of Nx = 2 (the core)
+     - -41.90 dBm
+   * - eight units of Nx = 1
+     - -44.50 dBm
+
+The table is ``bash doc/runs/pair_units.sh`` on commit ``092e3aa``, which
+writes the four schematics from the sizes and runs ``signoff sim
+doc/runs/pair_units.toml idle -D units=UNITS --schematic --corner tt
+--samples 40`` for each. On the extracted core the statistic is -42.16 dBm
+(the timed run of the document titled "CI budget"). With one transistor a
+side the extracted core read -29.78 dBm after the mirror change (``signoff
+run signoff/mixer.toml`` on commit ``ac1bdb1``, whose idle bench ran trap
+at 1 ps), where the run of commit ``ac63e67`` before it had read
+-33.93 dBm. The mirror change altered no device of the pair, but it changed
+the instance list and so every sample's draw.
+
+The statistic is itself a random figure. If the leakage is the modulus of a
+Gaussian, mean plus three sigma of 40 dBm figures has a spread of 2.3 dB
+(complex Gaussian) to 4.5 dB (real Gaussian) from one set of seeds to
+another, and a design needs a median statistic of -34.3 dBm to -38.6 dBm
+to pass 95 % of seed sets (design review, case U8). The first cut with one
+transistor a side was no such design.
+
+The group study below is older. We ran twelve mismatch samples of the
+schematic idle bench at tt, with the seeds 1 to 12 that ``signoff sim``
+draws first, in four configurations. Each has mismatch on in one group of
+devices and off in all others through the kit's per-instance switch
+``mm_ok=0``. The sg13_hv_nmos mirror has its mismatch off in all four. The
+runs are ``bash doc/runs/mismatch.sh`` on a clone of commit ``b8b2f27``,
+whose pair was one transistor a side, which writes the four schematics and
+runs ``signoff sim doc/runs/mismatch.toml idle -D group=GROUP --schematic
 --corner tt --samples 12`` for each.
 
 .. list-table:: LO leakage over twelve samples
@@ -363,11 +416,6 @@ from nominal, not around nominal, and keeps that one sigma with
 ``mm_ok=0``. The offset is the same for every resistor of a size, so it adds
 no imbalance.
 
-The kit draws the HBT mismatch as a 10 % spread of emitter area per
-instance, whatever its Nx. Splitting each pair transistor into common-centroid
-units in parallel would average it, as a larger emitter does in silicon, and
-is the first step if the leakage margin is needed.
-
 Wire resistance
 ---------------
 
@@ -375,9 +423,15 @@ Sign-off extracts capacitance only. We also extract the core with wire
 resistance, with ``doc/runs/mixer_rc.toml``, a copy of the mixer_core cell
 and the benches of ``signoff/mixer.toml`` with ``parasitics = "rc"``, and
 run the conv bench at slow_hot, the corner of least gain, with ``signoff
-sim doc/runs/mixer_rc.toml conv --corner slow_hot``. On commit ``b8b2f27``
-this reads 11.08 dB, against 11.31 dB with capacitance alone (``signoff sim
-signoff/mixer.toml conv --corner slow_hot`` on the same clone).
+sim doc/runs/mixer_rc.toml conv --corner slow_hot``. On commit ``b8b2f27``,
+with one transistor a side and the 50 ns benches, this reads 11.08 dB,
+against 11.31 dB with capacitance alone (``signoff sim signoff/mixer.toml
+conv --corner slow_hot`` on the same clone). On the layout of four units a
+side the run gave no figure: the same signoff sim on the working tree that became
+commit ``ea3b842`` ended at its time-out of 30 minutes, and the same deck
+run again with ngspice alone, with trap and with gear at 3 ps, had not
+ended after 22 minutes of one core each, when we stopped both. The gain
+with wire resistance of the present layout is therefore not measured.
 
 The first layout, before the emitter and tail plates, is that of commit
 ``cb8e1d5``, the parent of the commit that brought in the plates. The same
@@ -390,7 +444,8 @@ The net resistances come from ``tclsh doc/runs/wire_resistance.tcl`` on the
 netlist that ``signoff extract doc/runs/mixer_rc.toml`` writes at each
 commit. It solves the net's wire resistors for the resistance between two
 of its nodes. The root node of a net is where the extraction puts the
-npn13G2 pins and the port.
+npn13G2 pins and the port. The emitter plate across four units adds
+0.33 ohm to each emitter and the longer tail plate 0.09 ohm.
 
 .. list-table:: Wire resistance of the signal nets
    :header-rows: 1
@@ -398,22 +453,27 @@ npn13G2 pins and the port.
    * - net
      - measured between
      - first layout, cb8e1d5
-     - present layout, b8b2f27
+     - plates, b8b2f27
+     - units, 75b7407
    * - e1, e2
      - root and the degeneration resistor
      - 9.49, 9.49 ohm
      - 2.55, 2.55 ohm
+     - 2.88, 2.88 ohm
    * - tail
      - the two degeneration resistors
      - 28.88 ohm
      - 1.87 ohm
+     - 1.96 ohm
    * - rfp, rfn
      - root and the termination
      - 10.82, 10.56 ohm
      - 2.65, 2.47 ohm
+     - 2.65, 2.47 ohm
    * - ifp, ifn
      - root and the load
      - 23.53, 23.44 ohm
+     - 14.20, 14.17 ohm
      - 14.20, 14.17 ohm
 
 This extraction puts every npn13G2 pin on its net's root node, so base and

@@ -23,9 +23,10 @@ OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does | time on 2 cores |
 |---|---|---|
-| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 16 s |
-| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 61 s |
-| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 38 min |
+| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 14 s |
+| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 76 s |
+| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 9 min |
+| `make reference` | outside CI: conv and idle at every corner and two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 578 s with `JOBS=4` on 4 cores |
 
 CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
 calls `make check`. The times above come from the run that the document
@@ -64,7 +65,7 @@ tclsh lib/gonmix/netlist.tcl designs/mixer/sizes.tcl /tmp/mixer_core.spice
 | `lib/gonmix/` | the Tcl package, one file a step: the drawable rule, the sizes reader, the netlist writer |
 | `cells/` | the netlist written from the sizes |
 | `layout/` | the device script (KLayout) and the core's layout script (Magic) |
-| `benches/` | the ngspice benches and their post script |
+| `benches/` | the ngspice benches, their post script, and the deck writer, comparison and configuration of the reference run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the Tcl unit tests, with our inputs in `tests/cases/`, among them the sizes files of the range cells |
 | `doc/` | the design review, the CI budget and the core's figures, with the configurations and scripts of the runs behind them in `doc/runs/` |
