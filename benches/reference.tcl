@@ -67,8 +67,8 @@ proc ::gonmix::reference::write_decks {folder} {
 
 # Comparison
 
-# The figures that one run's post script printed, as a dict. A note line
-# carries no figure, and any other line that is no figure fails.
+# The figures that one run's post script printed, as a dict. Notes are
+# skipped, and any other line fails.
 proc ::gonmix::reference::figures {path} {
     variable number
     if {![file readable $path]} {
