@@ -50,18 +50,19 @@ check: build
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Reference run, outside CI
-# Each bench at every corner and at two mismatch samples, once as it stands
-# and once with the reference record and method of benches/dft.tcl, then
-# each figure beside the other. signoff sim exits non-zero when a row is
-# missed, which is no concern here. The comparison fails on any figure
-# missing or beyond its bound.
+# Each bench at every corner, conv and idle also at two mismatch samples,
+# once as it stands and once with the reference record and method of
+# benches/dft.tcl, then each figure beside the other. signoff sim exits
+# non-zero when a row is missed, which is no concern here. The comparison
+# fails on any figure missing or beyond its bound.
 JOBS ?= 2
+REFERENCE_BENCHES = conv idle compression twotone
 reference: build
 	rm -rf build/reference
 	tclsh benches/reference.tcl decks build/reference/decks
-	-signoff sim benches/reference.toml conv idle --samples 2 -j $(JOBS) \
+	-signoff sim benches/reference.toml $(REFERENCE_BENCHES) --samples 2 -j $(JOBS) \
 		--out build/reference/fast
-	-signoff sim benches/reference.toml conv idle --samples 2 -j $(JOBS) \
+	-signoff sim benches/reference.toml $(REFERENCE_BENCHES) --samples 2 -j $(JOBS) \
 		--out build/reference/reference -D decks=build/reference/decks -D record=reference
 	tclsh benches/reference.tcl compare build/reference/fast/spec build/reference/reference/spec
 

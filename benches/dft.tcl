@@ -6,12 +6,33 @@ namespace eval ::gonmix::dft {
     # because gear damps the 24 GHz lines at steps of 2 ps and more. At the
     # cold corners trap and gear settle on supply currents some uA apart,
     # and idle must read within 1 uA of the reference run, which uses gear,
-    # so idle takes gear at the reference's step (CI budget, section
-    # Levers).
+    # so idle takes gear at the reference's step. compression keeps to the
+    # 1 ps of design review case U2. The IM3 lines of twotone read 0.3 dB
+    # off with trap at 1 ps, so twotone takes gear at 0.5 ps as well (CI
+    # budget, section Levers).
     variable benches {
         conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
         idle {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
+        compression {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 1e-12 method trap
+            levels {-40 -12 -11 -10 -9 -8}}
+        twotone {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear
+            levels {-30 -25}}
     }
+
+    # Levels are RF tones in dBm available from 100 ohm differential, one
+    # transient each. The compression bench runs the LO alone before them,
+    # and its first level is the small-signal reference.
+    variable leveled {compression twotone}
+
+    # Top of the V_CE sweep, 3 dB above the specified P1dB (architecture,
+    # section Specification)
+    variable vce_top -9
+
+    # Second tone of twotone above the first at frf
+    variable twotone_spacing 25e6
+
+    # The cell whose every npn13G2 the compression bench must write
+    variable cell_netlist cells/mixer_core.spice
 
     # Record of the reference run, which benches/reference.tcl writes into
     # a copy of each deck. It is the benches' record before they were
@@ -36,10 +57,14 @@ proc ::gonmix::dft::fail {message} {
 # An entry of the table, whole and on its own step grid
 proc ::gonmix::dft::check_record {bench entry} {
     variable number
+    variable leveled
     if {[catch {dict size $entry} size] || 2 * $size != [llength $entry]} {
         fail "the record of $bench is no list of keys and values: $entry"
     }
     set keys {settle record step maximum_step method}
+    if {$bench in $leveled} {
+        lappend keys levels
+    }
     dict for {key value} $entry {
         if {$key ni $keys} {
             fail "the record of $bench has an unknown key $key"
@@ -68,7 +93,28 @@ proc ::gonmix::dft::check_record {bench entry} {
             fail "the $key of $bench, [format %.9g $value] s, is no whole number of [format %.9g $step] s steps"
         }
     }
+    if {$bench in $leveled} {
+        check_levels $bench [dict get $entry levels]
+    }
     return $entry
+}
+
+proc ::gonmix::dft::check_levels {bench levels} {
+    variable number
+    if {[catch {llength $levels} count] || $count < 2} {
+        fail "the levels of $bench are no list of two or more: $levels"
+    }
+    set previous {}
+    foreach level $levels {
+        if {![regexp $number $level] || abs(double($level)) > 1e3} {
+            fail "the level '$level' of $bench is not a number of dBm"
+        }
+        if {$previous ne {} && !($level > $previous)} {
+            fail "the levels of $bench do not rise: $previous dBm then $level dBm"
+        }
+        set previous $level
+    }
+    return $levels
 }
 
 proc ::gonmix::dft::record_of {bench} {
@@ -108,8 +154,10 @@ proc ::gonmix::dft::coherent {record tones} {
 }
 
 # A wrdata file written with wr_singlescale and wr_vecnames holds a header
-# of column names and then one row of numbers per sample.
-proc ::gonmix::dft::read_waveform {path} {
+# of column names and then one row of numbers per sample. A complex vector
+# would take two columns of one name, so decks write real and imaginary
+# parts as vectors of their own, and a name given twice fails.
+proc ::gonmix::dft::read_waveform {path {scale time}} {
     variable number
     if {![file readable $path]} {
         fail "no waveform file $path"
@@ -130,6 +178,9 @@ proc ::gonmix::dft::read_waveform {path} {
         if {[llength $names] == 0} {
             if {[lsearch -regexp $words $number] >= 0} {
                 fail "$path:$line_number: no header of column names"
+            }
+            if {[llength [lsort -unique $words]] != [llength $words]} {
+                fail "$path:$line_number: a column name given twice"
             }
             set names $words
             set columns [lrepeat [llength $names] {}]
@@ -158,8 +209,8 @@ proc ::gonmix::dft::read_waveform {path} {
     foreach name $names column $columns {
         dict set waveform $name $column
     }
-    if {[lindex $names 0] ne "time"} {
-        fail "$path: the first column is [lindex $names 0], not time"
+    if {[lindex $names 0] ne $scale} {
+        fail "$path: the first column is [lindex $names 0], not $scale"
     }
     return $waveform
 }
@@ -279,8 +330,8 @@ proc ::gonmix::dft::amplitude {kept name frequency} {
     return [expr {2.0 / $samples * hypot($real, $imaginary)}]
 }
 
-# An input line must stand above the numerical floor of its column. A
-# missing RF line would otherwise read as a gain near 300 dB.
+# An input line, or an IM3 line, must stand above the numerical floor of
+# its column. A missing RF line would otherwise read as a gain near 300 dB.
 proc ::gonmix::dft::input_line {kept name frequency} {
     set amplitude [amplitude $kept $name $frequency]
     set peak 0.0
@@ -377,6 +428,300 @@ proc ::gonmix::dft::idd_ma {kept} {
     return [expr {-1e3 * $mean}]
 }
 
+# Compression
+
+# Every npn13G2 of a cell netlist as {instance collector emitter}
+proc ::gonmix::dft::npn_devices {path} {
+    if {![file readable $path]} {
+        fail "no cell netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+
+    set devices {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend positional $word
+        }
+        if {![string equal -nocase [lindex $positional end] npn13G2]} {
+            if {[regexp -nocase {\mnpn13g2\M} $line]} {
+                fail "$path: '$line' names npn13G2 but not as the model after the nodes"
+            }
+            continue
+        }
+        set nodes [lrange $positional 0 end-1]
+        if {[llength $nodes] != 4} {
+            fail "$path: [lindex $words 0] is an npn13G2 on [llength $nodes] nodes, not collector, base, emitter and substrate"
+        }
+        lassign $nodes collector base emitter
+        lappend devices [list [lindex $words 0] [string tolower $collector] [string tolower $emitter]]
+    }
+    if {[llength $devices] == 0} {
+        fail "$path holds no npn13G2"
+    }
+    return $devices
+}
+
+# The highest V_CE in one step's kept record, as {volts instance}. Each
+# device reads the column vce_COLLECTOR_EMITTER, which devices on the same
+# nets share.
+proc ::gonmix::dft::vce_peak {kept devices} {
+    set peaks {}
+    set best {}
+    foreach device $devices {
+        lassign $device name collector emitter
+        set column vce_${collector}_$emitter
+        if {![dict exists $peaks $column]} {
+            dict set peaks $column [tcl::mathfunc::max {*}[column $kept $column]]
+        }
+        set peak [dict get $peaks $column]
+        if {$best eq {} || $peak > [lindex $best 0]} {
+            set best [list $peak $name]
+        }
+    }
+    dict for {name values} [dict get $kept column] {
+        if {[string match vce_* $name] && ![dict exists $peaks $name]} {
+            fail "column $name belongs to no npn13G2 of the cell"
+        }
+    }
+    return $best
+}
+
+# The level at which the gain has fallen by 1 dB from that at the first
+# level, linear in dB between the two levels that straddle it. Returns
+# {level_dbm bound}, bound 1 when no level reaches 1 dB.
+proc ::gonmix::dft::p1db {levels gains} {
+    variable number
+    if {[llength $levels] != [llength $gains]} {
+        fail "[llength $levels] levels but [llength $gains] gains"
+    }
+    if {[llength $levels] < 2} {
+        fail "too few steps for a compression point: [llength $levels]"
+    }
+    foreach value [concat $levels $gains] {
+        if {![regexp $number $value] || abs(double($value)) > 1e300} {
+            fail "'$value' is no level or gain"
+        }
+    }
+    check_levels compression $levels
+
+    set reference [lindex $gains 0]
+    set previous_level {}
+    set previous_drop {}
+    foreach level $levels gain $gains {
+        set drop [expr {$reference - $gain}]
+        if {$drop >= 1} {
+            set fraction [expr {(1 - $previous_drop) / ($drop - $previous_drop)}]
+            return [list [expr {$previous_level + $fraction * ($level - $previous_level)}] 0]
+        }
+        set previous_level $level
+        set previous_drop $drop
+    }
+    return [list [lindex $levels end] 1]
+}
+
+# A level as part of a figure's name, -11.75 as m11p75
+proc ::gonmix::dft::level_name {level} {
+    return [string map {- m . p} [format %g $level]]
+}
+
+proc ::gonmix::dft::compression {folder entry frf flo devices} {
+    variable vce_top
+    set levels [dict get $entry levels]
+    set record [dict get $entry record]
+    set stop [expr {[dict get $entry settle] + $record}]
+    if {[lsearch -exact -real $levels $vce_top] < 0} {
+        fail "the levels hold no step at $vce_top dBm, the top of the V_CE sweep"
+    }
+    coherent $record [list $frf $flo [expr {$frf - $flo}]]
+
+    # the LO alone, then one step a level
+    set steps [concat lo_alone $levels]
+    set extra [file join $folder compression_[expr {[llength $steps] + 1}].dat]
+    if {[file exists $extra]} {
+        fail "$extra: more steps than the [llength $steps] of the table"
+    }
+    set gains {}
+    set highest {}
+    set index 0
+    foreach step $steps {
+        incr index
+        set kept [window [read_waveform [file join $folder compression_$index.dat]] $record $stop]
+        if {$step ne "lo_alone"} {
+            set gain [gain_db $kept $frf $flo]
+            lappend gains $gain
+            puts [format "gain_db_at_%s = %.6g" [level_name $step] $gain]
+        }
+        if {$step eq "lo_alone" || $step <= $vce_top} {
+            lassign [vce_peak $kept $devices] volts device
+            if {$highest eq {} || $volts > [lindex $highest 0]} {
+                set highest [list $volts $device $step]
+            }
+        }
+    }
+
+    lassign [p1db $levels $gains] level bound
+    puts [format "p1db_dbm = %.6g" $level]
+    if {$bound} {
+        puts [format "note: p1db_dbm is a lower bound, the gain at the top step (%g dBm) has fallen by less than 1 dB" $level]
+    }
+    lassign $highest volts device step
+    puts [format "vce_max_v = %.6g" $volts]
+    puts "note: vce_max_v in $device at step [expr {$step eq "lo_alone" ? "LO alone" : "$step dBm"}]"
+    return 1
+}
+
+# Two tones
+
+# IIP3 of one side, from its fundamental and IM3 lines at two levels, in
+# dB of any one reference. The intercept takes the lines' ideal slopes of 1
+# and 3 through the first level, IIP3 = P + (P_fundamental - P_IM3) / 2.
+# The second level gives the IM3 line's rise over the fundamental's, which
+# is 3 in the cubic region. Returns {iip3_dbm slope}.
+proc ::gonmix::dft::intercept {levels fundamentals products} {
+    variable number
+    foreach list [list $levels $fundamentals $products] {
+        if {[llength $list] != 2} {
+            fail "an intercept takes two levels: [llength $list] values"
+        }
+        foreach value $list {
+            if {![regexp $number $value] || abs(double($value)) > 1e300} {
+                fail "'$value' is no level or output"
+            }
+        }
+    }
+    lassign $levels low high
+    lassign $fundamentals fundamental_low fundamental_high
+    lassign $products product_low product_high
+    if {!($high > $low)} {
+        fail "the levels do not rise: $low dBm then $high dBm"
+    }
+    set fundamental_rise [expr {$fundamental_high - $fundamental_low}]
+    if {!($fundamental_rise > 0)} {
+        fail "the fundamental does not rise between [format %g $low] and [format %g $high] dBm"
+    }
+    set slope [expr {($product_high - $product_low) / $fundamental_rise}]
+    if {$slope < 2.5 || $slope > 3.5} {
+        fail [format "IM3 rises %.3g times as fast as the fundamental, outside 2.5 to 3.5: the levels are not in the cubic region" $slope]
+    }
+    return [list [expr {$low + ($fundamental_low - $product_low) / 2.0}] $slope]
+}
+
+# IIP3 of both sides, the lower reported. Each side pairs a fundamental
+# with the IM3 line beside it at the IF: f1 with 2 f1 - f2, f2 with
+# 2 f2 - f1.
+proc ::gonmix::dft::twotone {folder entry frf flo} {
+    variable twotone_spacing
+    set levels [dict get $entry levels]
+    if {[llength $levels] != 2} {
+        fail "twotone takes two levels, not [llength $levels]"
+    }
+    set record [dict get $entry record]
+    set stop [expr {[dict get $entry settle] + $record}]
+    set first [expr {$frf - $flo}]
+    set second [expr {$first + $twotone_spacing}]
+    set lower [expr {2 * $first - $second}]
+    set upper [expr {2 * $second - $first}]
+    coherent $record [list $frf [expr {$frf + $twotone_spacing}] $flo $first $second $lower $upper]
+
+    set extra [file join $folder twotone_3.dat]
+    if {[file exists $extra]} {
+        fail "$extra: more steps than the two levels of the table"
+    }
+    set outputs {}
+    foreach level $levels index {1 2} {
+        set kept [window [read_waveform [file join $folder twotone_$index.dat]] $record $stop]
+        input_line $kept vrf $frf
+        input_line $kept vrf [expr {$frf + $twotone_spacing}]
+        foreach frequency [list $first $second $lower $upper] {
+            dict lappend outputs $frequency [decibels [input_line $kept vif $frequency]]
+        }
+    }
+
+    set worst {}
+    foreach side {lower upper} fundamental [list $first $second] product [list $lower $upper] {
+        set fundamentals [dict get $outputs $fundamental]
+        set products [dict get $outputs $product]
+        foreach level $levels fundamental_db $fundamentals product_db $products {
+            puts [format "note: %s side at %g dBm, fundamental %.3f dBV at %g MHz, IM3 %.3f dBV at %g MHz" \
+                $side $level $fundamental_db [expr {$fundamental / 1e6}] $product_db [expr {$product / 1e6}]]
+        }
+        lassign [intercept $levels $fundamentals $products] level slope
+        if {$worst eq {} || $level < [lindex $worst 0]} {
+            set worst [list $level $slope]
+        }
+    }
+    lassign $worst level slope
+    puts [format "iip3_dbm = %.6g" $level]
+    puts [format "im3_slope = %.6g" $slope]
+    return 1
+}
+
+# Match
+
+# The differential input impedance at frf from the match deck's table,
+# against the reference impedance. Returns a dict of the return loss and
+# of the resistance and capacitance in parallel on each side.
+proc ::gonmix::dft::return_loss {table frequency reference} {
+    if {!($reference > 0)} {
+        fail "the reference impedance of $reference ohm is not positive"
+    }
+    foreach name {vd_re vd_im id_re id_im} {
+        if {![dict exists $table $name]} {
+            fail "no column $name in the match table"
+        }
+    }
+    set row -1
+    set index 0
+    foreach candidate [dict get $table frequency] {
+        if {abs($candidate - $frequency) <= 1e-9 * $frequency} {
+            set row $index
+            break
+        }
+        incr index
+    }
+    if {$row < 0} {
+        fail "no point at [format %.9g $frequency] Hz in the match table"
+    }
+    foreach name {vd_re vd_im id_re id_im} {
+        set $name [lindex [dict get $table $name] $row]
+    }
+
+    # Z = V / I
+    set magnitude [expr {$id_re ** 2 + $id_im ** 2}]
+    if {!($magnitude > 0)} {
+        fail "no input current at [format %.9g $frequency] Hz"
+    }
+    set z_re [expr {($vd_re * $id_re + $vd_im * $id_im) / $magnitude}]
+    set z_im [expr {($vd_im * $id_re - $vd_re * $id_im) / $magnitude}]
+
+    # reflection against the reference
+    set denominator [expr {($z_re + $reference) ** 2 + $z_im ** 2}]
+    set gamma_re [expr {(($z_re - $reference) * ($z_re + $reference) + $z_im ** 2) / $denominator}]
+    set gamma_im [expr {(2 * $reference * $z_im) / $denominator}]
+    set return_loss [expr {-[decibels [expr {hypot($gamma_re, $gamma_im)}]]}]
+
+    # each side, half the differential impedance
+    set side [expr {($z_re / 2) ** 2 + ($z_im / 2) ** 2}]
+    set conductance [expr {($z_re / 2) / $side}]
+    set susceptance [expr {-($z_im / 2) / $side}]
+    if {!($conductance > 0)} {
+        fail "the input has no positive resistance at [format %.9g $frequency] Hz"
+    }
+    return [dict create rf_rl_db $return_loss rin_side_ohm [expr {1 / $conductance}] \
+        cin_side_ff [expr {1e15 * $susceptance / (2 * acos(-1) * $frequency)}]]
+}
+
 # Post script
 
 proc ::gonmix::dft::parameter {name} {
@@ -403,8 +748,20 @@ proc ::gonmix::dft::report {name script} {
 
 # The entry, where given, stands in for the bench's entry of the table.
 proc ::gonmix::dft::post {bench folder {entry {}}} {
-    if {$bench ni {conv idle}} {
-        fail "no bench $bench: conv or idle"
+    variable cell_netlist
+    if {$bench eq "match"} {
+        if {$entry ne {}} {
+            fail "match is an AC analysis and has no record"
+        }
+        set table [read_waveform [file join $folder match.dat] frequency]
+        set figures [return_loss $table [parameter frf] [expr {2 * [parameter rsource]}]]
+        puts [format "rf_rl_db = %.6g" [dict get $figures rf_rl_db]]
+        puts [format "rin_side_ohm = %.6g" [dict get $figures rin_side_ohm]]
+        puts [format "cin_side_ff = %.6g" [dict get $figures cin_side_ff]]
+        return 1
+    }
+    if {$bench ni {conv idle compression twotone}} {
+        fail "no bench $bench: conv, idle, compression, twotone or match"
     }
     if {$entry eq {}} {
         set entry [record_of $bench]
@@ -414,6 +771,12 @@ proc ::gonmix::dft::post {bench folder {entry {}}} {
     set record [dict get $entry record]
     set stop [expr {[dict get $entry settle] + $record}]
 
+    if {$bench eq "compression"} {
+        return [compression $folder $entry [parameter frf] [parameter flo] [npn_devices $cell_netlist]]
+    }
+    if {$bench eq "twotone"} {
+        return [twotone $folder $entry [parameter frf] [parameter flo]]
+    }
     if {$bench eq "conv"} {
         set frf [parameter frf]
         set flo [parameter flo]
@@ -443,12 +806,15 @@ proc ::gonmix::dft::post {bench folder {entry {}}} {
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] ni {1 2} || ([llength $::argv] == 2 && [lindex $::argv 1] ne "reference")
             || ![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "usage: tclsh benches/dft.tcl conv|idle \[reference\], with SIGNOFF_DIR set to the run folder"
+        puts stderr "usage: tclsh benches/dft.tcl conv|idle|compression|twotone|match \[reference\], with SIGNOFF_DIR set to the run folder"
         exit 2
     }
     set entry {}
     if {[llength $::argv] == 2} {
-        set entry $::gonmix::dft::reference
+        if {[catch {dict merge [::gonmix::dft::record_of [lindex $::argv 0]] $::gonmix::dft::reference} entry]} {
+            puts stderr "dft: $entry"
+            exit 1
+        }
     }
     if {[catch {::gonmix::dft::post [lindex $::argv 0] $::env(SIGNOFF_DIR) $entry} passed]} {
         puts stderr "dft: $passed"

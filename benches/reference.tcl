@@ -2,20 +2,28 @@ package require Tcl 8.6
 
 namespace eval ::gonmix::reference {
     # Bench, figure and the most that the fast bench may read away from
-    # the reference run
+    # the reference run. The compression pair is asked for by the design
+    # review, case U2.
     variable bounds {
         conv gain_db 0.03
         conv if_bw_ghz 0.03
         idle idd_ma 0.001
         idle lo_leak_dbm 0.2
+        compression p1db_dbm 0.05
+        compression vce_max_v 0.002
+        twotone iip3_dbm 0.1
     }
 
-    # Every corner of the specification and two mismatch samples at tt,
-    # the fewest that signoff sim runs
-    variable places {
-        tt tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot
-        tt_sample_1 tt_sample_2
-    }
+    # Places of each bench
+    # Every corner of the specification, and for conv and idle two mismatch
+    # samples at tt, the fewest that signoff sim runs. No mismatch row reads
+    # compression or twotone, and the reference run adds none.
+    variable corners {tt tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot}
+    variable places [dict create \
+        conv [concat $corners tt_sample_1 tt_sample_2] \
+        idle [concat $corners tt_sample_1 tt_sample_2] \
+        compression $corners \
+        twotone $corners]
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -39,7 +47,7 @@ proc ::gonmix::reference::deck {bench text} {
     set tran [format "tran %.6g %.6g %.6g %.6g" [dict get $reference step] \
         [expr {[dict get $reference settle] + [dict get $reference record]}] \
         [dict get $reference settle] [dict get $reference maximum_step]]
-    set count [regsub -all -line {^tran\s.*$} $text $tran text]
+    set count [regsub -all -line {^([ \t]*)tran[ \t].*$} $text "\\1$tran" text]
     if {$count != 1} {
         fail "the $bench deck holds $count tran lines, not one"
     }
@@ -54,8 +62,9 @@ proc ::gonmix::reference::deck {bench text} {
 
 proc ::gonmix::reference::write_decks {folder} {
     variable benches
+    variable places
     file mkdir $folder
-    foreach bench {conv idle} {
+    foreach bench [dict keys $places] {
         set channel [open [file join $benches $bench.spice] r]
         set text [read $channel]
         close $channel
@@ -86,7 +95,7 @@ proc ::gonmix::reference::figures {path} {
         if {$line eq "" || [string match "note: *" $line]} {
             continue
         }
-        if {![regexp {^([a-z_]+) = (\S+)$} $line -> name value] || ![regexp $number $value]} {
+        if {![regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value] || ![regexp $number $value]} {
             fail "$path:$line_number: unparsed line '$line'"
         }
         if {[dict exists $found $name]} {
@@ -107,13 +116,29 @@ proc ::gonmix::reference::figure {folder bench place name} {
 }
 
 # A row for each place and bounded figure: bench, place, figure, fast,
-# reference, difference, bound and whether the difference is within it
+# reference, difference, bound and whether the difference is within it.
+# Rows go by place, in the order in which the benches first name them.
 proc ::gonmix::reference::compare {fast reference} {
     variable bounds
     variable places
+    foreach {bench name bound} $bounds {
+        if {![dict exists $places $bench]} {
+            fail "no places for the bench $bench"
+        }
+    }
+    set order {}
+    foreach place [concat {*}[dict values $places]] {
+        if {$place ni $order} {
+            lappend order $place
+        }
+    }
+
     set rows {}
-    foreach place $places {
+    foreach place $order {
         foreach {bench name bound} $bounds {
+            if {$place ni [dict get $places $bench]} {
+                continue
+            }
             set fast_value [figure $fast $bench $place $name]
             set reference_value [figure $reference $bench $place $name]
             set difference [expr {$fast_value - $reference_value}]
@@ -126,7 +151,7 @@ proc ::gonmix::reference::compare {fast reference} {
 
 # The table and the number of figures beyond their bounds
 proc ::gonmix::reference::report {rows} {
-    set lines [list [format "%-6s %-12s %-12s %12s %12s %11s %6s  %s" \
+    set lines [list [format "%-11s %-12s %-12s %12s %12s %11s %6s  %s" \
         bench place figure fast reference difference bound verdict]]
     set beyond 0
     foreach row $rows {
@@ -134,7 +159,7 @@ proc ::gonmix::reference::report {rows} {
         if {!$within} {
             incr beyond
         }
-        lappend lines [format "%-6s %-12s %-12s %12s %12s %+11.4f %6s  %s" \
+        lappend lines [format "%-11s %-12s %-12s %12s %12s %+11.4f %6s  %s" \
             $bench $place $name $fast $reference $difference $bound [expr {$within ? "within" : "beyond"}]]
     }
     if {$beyond} {
