@@ -311,4 +311,376 @@ test runs-steps-no-option {a deck without the method's option line fails} -body 
     run_steps [steps_root "* idle\n.control\ntran 0.5p 8n 3n 0.5p\n.endc"] "idle tt case 'tran 0.5p 8n 3n 1p' trap"
 } -match glob -result {1 {steps: * holds no single option line of a method*}}
 
+# Studies of the compression, two-tone and V_CE figures
+
+set project [file dirname [file dirname $here]]
+source [file join $project benches dft.tcl]
+set compression_levels [dict get [::gonmix::dft::record_of compression] levels]
+set twotone_levels [dict get [::gonmix::dft::record_of twotone] levels]
+
+proc write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A scratch project root: the post script, which a stand-in replaces where
+# RUNS_POST is set, a cell netlist, ngspice's stand-in, and the bench's run
+# at one corner with its deck and post log, where a deck is given
+proc study_root {bench corner deck post} {
+    close [file tempfile root gonmix_study]
+    file delete $root
+    foreach folder {benches cells bin} {
+        file mkdir [file join $root $folder]
+    }
+    write [file join $root benches dft.tcl] [string map [list @DFT@ [list [file join $::project benches dft.tcl]]] {source @DFT@
+if {[info exists ::env(RUNS_POST)]} {
+    proc ::gonmix::dft::post {bench folder {entry {}}} {
+        if {$::env(RUNS_POST) eq "fail"} {
+            fail "stand-in post failed"
+        }
+        puts "note: stand-in post of $bench, levels [dict get $entry levels]"
+        puts -nonewline [subst -nocommands -novariables $::env(RUNS_POST)]
+        return 1
+    }
+}
+}]
+    file copy [file join $::project tests cases runs_mixer_core.spice] [file join $root cells mixer_core.spice]
+    file copy [file join $::project tests cases runs_ngspice.sh] [file join $root bin ngspice]
+    file attributes [file join $root bin ngspice] -permissions 0755
+    set run [file join $root build signoff mixer]
+    file mkdir [file join $run spice]
+    write [file join $run spice .spiceinit] "set num_threads=1\n"
+    if {$deck ne ""} {
+        set folder [file join $run spec $bench $corner]
+        file mkdir $folder
+        write [file join $folder run.sp] $deck
+        write [file join $folder cells.spice] ""
+        write [file join $folder post.log] $post
+    }
+    return $root
+}
+
+# Status and output of a study, then the text of each file asked for
+proc run_study {root script arguments {environment {}} {files {}}} {
+    set status [catch {exec env PATH=[file join $root bin]:$::env(PATH) {*}$environment \
+        bash -c "cd [list $root] && bash [list [file join $::here $script]] $arguments"} message]
+    set result [list $status $message]
+    foreach file $files {
+        if {[file exists [file join $root $file]]} {
+            set channel [open [file join $root $file] r]
+            lappend result [read $channel]
+            close $channel
+        } else {
+            lappend result absent
+        }
+    }
+    file delete -force $root
+    return $result
+}
+
+proc study_deck {bench steps} {
+    return "* $bench\n.param frf=24100000000.0\n.param flo=24000000000.0\nxdut vdd 0 rfp rfn lop lon ifp ifn ibias mixer_core\n.control\nsave v(ifp)\nforeach level $steps\ntran 0.5p 43n 3n 1p\nend\n.endc\n.end\n"
+}
+
+# The lines of a deck's control block
+proc control_block {deck} {
+    set lines [split $deck \n]
+    return [lrange $lines [lsearch -exact $lines .control] [lsearch -exact $lines .endc]]
+}
+
+set compression_deck [study_deck compression "lo_alone $compression_levels"]
+set compression_post "gain_db_at_m40 = 12.4\np1db_dbm = -9.45\nvce_max_v = 1.08\nnote: vce_max_v in xq3 at step -9 dBm"
+set twotone_deck [study_deck twotone $twotone_levels]
+set twotone_post "iip3_dbm = 1.5\nim3_slope = 3.01"
+
+proc p1db_root {{post {}} {deck {}}} {
+    if {$post eq ""} {
+        set post $::compression_post
+    }
+    if {$deck eq ""} {
+        set deck $::compression_deck
+    }
+    return [study_root compression tt $deck $post]
+}
+
+# Finer P1dB sweep
+
+test runs-p1db-usage {the P1dB sweep without its two arguments prints its usage} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10"
+} -match glob -result {1 {usage: bash doc/runs/p1db_sweep.sh FROM TO*}}
+
+test runs-p1db-not-number {a garbled level fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-1O -8"
+} -match glob -result {1 {p1db_sweep: '-1O' is not a level in dBm*}}
+
+test runs-p1db-falling {a span that does not rise fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-8 -10"
+} -match glob -result {1 {p1db_sweep: the span from -8 to -10 dBm does not rise*}}
+
+test runs-p1db-off-grid {a span of no whole number of 0.25 dB steps fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -8.1"
+} -match glob -result {1 {p1db_sweep: the span from -10 to -8.1 dBm is no whole number of 0.25 dB steps*}}
+
+test runs-p1db-no-top {a span without a step at the top of the V_CE sweep fails, above, below or between steps} -body {
+    list [run_study [p1db_root] p1db_sweep.sh "-8.75 -7"] [run_study [p1db_root] p1db_sweep.sh "-11 -9.25"] \
+        [run_study [p1db_root] p1db_sweep.sh "-10.1 -8.1"]
+} -match glob -result {{1 {p1db_sweep: * holds no step at -9 dBm*}} {1 {p1db_sweep: * holds no step at -9 dBm*}} {1 {p1db_sweep: * holds no step at -9 dBm*}}}
+
+test runs-p1db-small-signal {a span from the small-signal level fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "[lindex $compression_levels 0] -9"
+} -match glob -result {1 {p1db_sweep: the span starts at * dBm, not above the small-signal level*}}
+
+test runs-p1db-levels {sixteen levels pass to the bench's run and seventeen fail} -body {
+    list [run_study [study_root compression tt "" ""] p1db_sweep.sh "-12.25 -8.5"] \
+        [run_study [study_root compression tt "" ""] p1db_sweep.sh "-12 -8"]
+} -match glob -result {{1 {p1db_sweep: no build/signoff/mixer/spec/compression/tt/run.sp; run signoff first*}} {1 {p1db_sweep: the span from -12 to -8 dBm holds 17 levels, more than 16*}}}
+
+test runs-p1db-no-startup {the sweep fails without the bench's start-up file of ngspice} -body {
+    set root [p1db_root]
+    file delete [file join $root build signoff mixer spice .spiceinit]
+    run_study $root p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: no build/signoff/mixer/spice/.spiceinit; run signoff first*}}
+
+test runs-p1db-no-figure {a bench's post log without P1dB fails} -body {
+    run_study [p1db_root "gain_db_at_m40 = 12.4\nvce_max_v = 1.08"] p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: * holds no single number of p1db_dbm*}}
+
+test runs-p1db-garbled-figure {a garbled P1dB in the bench's post log fails} -body {
+    run_study [p1db_root "p1db_dbm = -9.4S"] p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: * holds no single number of p1db_dbm*}}
+
+test runs-p1db-two-figures {a bench's post log with two P1dB lines fails} -body {
+    run_study [p1db_root "p1db_dbm = -9.45\np1db_dbm = -9.40"] p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: * holds no single number of p1db_dbm*}}
+
+test runs-p1db-stale-deck {a deck that steps other levels than the table fails} -body {
+    run_study [p1db_root "" [study_deck compression "lo_alone -40 -14 -13 -12"]] p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: * does not step lo_alone and the table's levels*}}
+
+test runs-p1db-ngspice-fails {a run that ngspice ends with an error status fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" {RUNS_NGSPICE=fail}
+} -match glob -result {1 {p1db_sweep: ngspice failed; see build/runs/p1db_sweep/run.log*}}
+
+test runs-p1db-ngspice-error {a run that prints an error fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" {RUNS_NGSPICE=error}
+} -match glob -result {1 {p1db_sweep: ngspice failed; see build/runs/p1db_sweep/run.log*}}
+
+test runs-p1db-no-waveform {a run that wrote no waveform fails in the post script} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" {} {build/runs/p1db_sweep/post.log}
+} -match glob -result {1 {p1db_sweep: the post script failed; see build/runs/p1db_sweep/post.log*} {*no waveform file*}}
+
+test runs-p1db-post-fails {a post script that fails fails the study} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" {RUNS_POST=fail}
+} -match glob -result {1 {p1db_sweep: the post script failed*}}
+
+test runs-p1db-no-result {a post log without P1dB fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" {RUNS_POST=vce_max_v\ =\ 1.0}
+} -match glob -result {1 {p1db_sweep: build/runs/p1db_sweep/post.log holds no single number of p1db_dbm*}}
+
+test runs-p1db-lower-bound {a P1dB that is a lower bound fails} -body {
+    run_study [p1db_root] p1db_sweep.sh "-10 -9" [list "RUNS_POST=p1db_dbm = -9\nnote: p1db_dbm is a lower bound, the gain at the top step (-9 dBm) has fallen by less than 1 dB\n"]
+} -match glob -result {1 {p1db_sweep: the gain falls by less than 1 dB up to -9 dBm; take a higher span*}}
+
+test runs-p1db-below-span {a P1dB at the span's first level fails and one just above it passes} -body {
+    list [run_study [p1db_root] p1db_sweep.sh "-10 -9" [list "RUNS_POST=p1db_dbm = -10\n"]] \
+        [lindex [run_study [p1db_root] p1db_sweep.sh "-10 -9" [list "RUNS_POST=p1db_dbm = -9.99\n"]] 0]
+} -match glob -result {{1 {p1db_sweep: the gain falls by 1 dB below the span, at -10 dBm; take a lower span*}} 0}
+
+test runs-p1db-sweep {the sweep steps the small-signal level and then 0.25 dB steps, in the deck and the post script} -body {
+    lassign [run_study [p1db_root] p1db_sweep.sh "-10 -9" [list "RUNS_POST=p1db_dbm = -9.5\n"] \
+        {build/runs/p1db_sweep/run.sp build/runs/p1db_sweep/post.log}] status output deck post
+    set sweep "[lindex $compression_levels 0] -10 -9.75 -9.5 -9.25 -9"
+    list $status [lrange [split $output \n] 0 2] [lsearch -inline [split $deck \n] {foreach *}] [lindex [split $post \n] 0]
+} -result [list 0 [list "bench, levels $compression_levels dBm: p1db_dbm = -9.45" \
+    "sweep, levels [lindex $compression_levels 0] -10 -9.75 -9.5 -9.25 -9 dBm: p1db_dbm = -9.5" \
+    "difference = -0.050 dB"] \
+    "foreach level lo_alone [lindex $compression_levels 0] -10 -9.75 -9.5 -9.25 -9" \
+    "note: stand-in post of compression, levels [lindex $compression_levels 0] -10 -9.75 -9.5 -9.25 -9"]
+
+# IIP3 at another pair of levels
+
+proc iip3_root {{post {}} {deck {}}} {
+    if {$post eq ""} {
+        set post $::twotone_post
+    }
+    if {$deck eq ""} {
+        set deck $::twotone_deck
+    }
+    return [study_root twotone tt $deck $post]
+}
+
+test runs-iip3-usage {the IIP3 study without its one argument prints its usage} -body {
+    run_study [iip3_root] iip3_levels.sh "5 6"
+} -match glob -result {1 {usage: bash doc/runs/iip3_levels.sh DEPTH*}}
+
+test runs-iip3-depth {a depth of zero, below zero, garbled or in hex fails} -body {
+    list [run_study [iip3_root] iip3_levels.sh 0] [run_study [iip3_root] iip3_levels.sh -5] \
+        [run_study [iip3_root] iip3_levels.sh 5O] [run_study [iip3_root] iip3_levels.sh 0x5]
+} -match glob -result {{1 {iip3_levels: '0' is no depth in dB above zero*}} {1 {iip3_levels: '-5' is no depth*}} {1 {iip3_levels: '5O' is no depth*}} {1 {iip3_levels: '0x5' is no depth*}}}
+
+test runs-iip3-no-run {the IIP3 study fails without the bench's run} -body {
+    run_study [study_root twotone tt "" ""] iip3_levels.sh 5
+} -match glob -result {1 {iip3_levels: no build/signoff/mixer/spec/twotone/tt/run.sp; run signoff first*}}
+
+test runs-iip3-no-slope {a bench's post log without the IM3 slope fails} -body {
+    run_study [iip3_root "iip3_dbm = 1.5"] iip3_levels.sh 5
+} -match glob -result {1 {iip3_levels: * holds no single number of im3_slope*}}
+
+test runs-iip3-garbled-figure {a garbled IIP3 in the bench's post log fails} -body {
+    run_study [iip3_root "iip3_dbm = 1.5 dBm\nim3_slope = 3.01"] iip3_levels.sh 5
+} -match glob -result {1 {iip3_levels: * holds no single number of iip3_dbm*}}
+
+test runs-iip3-stale-deck {a deck that steps other levels than the table fails} -body {
+    run_study [iip3_root "" [study_deck twotone "-31 -26"]] iip3_levels.sh 5
+} -match glob -result {1 {iip3_levels: * does not step the table's levels*}}
+
+test runs-iip3-ngspice-fails {a run that ngspice ends with an error status fails} -body {
+    list [run_study [iip3_root] iip3_levels.sh 5 {RUNS_NGSPICE=fail}] [run_study [iip3_root] iip3_levels.sh 5 {RUNS_NGSPICE=error}]
+} -match glob -result {{1 {iip3_levels: ngspice failed; see build/runs/iip3_levels/run.log*}} {1 {iip3_levels: ngspice failed*}}}
+
+test runs-iip3-no-waveform {a run that wrote no waveform fails in the post script} -body {
+    run_study [iip3_root] iip3_levels.sh 5 {} {build/runs/iip3_levels/post.log}
+} -match glob -result {1 {iip3_levels: the post script failed; see build/runs/iip3_levels/post.log*} {*no waveform file*}}
+
+test runs-iip3-post-fails {a post script that fails fails the study} -body {
+    run_study [iip3_root] iip3_levels.sh 5 {RUNS_POST=fail}
+} -match glob -result {1 {iip3_levels: the post script failed*}}
+
+test runs-iip3-no-result {a post log without the IM3 slope fails} -body {
+    run_study [iip3_root] iip3_levels.sh 5 [list "RUNS_POST=iip3_dbm = 1.2\n"]
+} -match glob -result {1 {iip3_levels: build/runs/iip3_levels/post.log holds no single number of im3_slope*}}
+
+test runs-iip3-levels {the study steps DEPTH dB under the table's lower level and then that level} -body {
+    lassign [run_study [iip3_root] iip3_levels.sh 5 [list "RUNS_POST=iip3_dbm = 1.2\nim3_slope = 2.98\n"] \
+        {build/runs/iip3_levels/run.sp}] status output deck
+    list $status [lrange [split $output \n] 0 3] [lsearch -inline [split $deck \n] {foreach *}]
+} -result [list 0 [list "bench, levels $twotone_levels dBm: iip3_dbm = 1.5, im3_slope = 3.01" \
+    "study, levels [expr {[lindex $twotone_levels 0] - 5}] [lindex $twotone_levels 0] dBm: iip3_dbm = 1.2, im3_slope = 2.98" \
+    "difference = -0.300 dB" \
+    "note: stand-in post of twotone, levels [expr {[lindex $twotone_levels 0] - 5}] [lindex $twotone_levels 0]"] \
+    "foreach level [expr {[lindex $twotone_levels 0] - 5}] [lindex $twotone_levels 0]"]
+
+# V_CE probe
+
+proc vce_root {{post {}} {deck {}}} {
+    if {$post eq ""} {
+        set post $::compression_post
+    }
+    if {$deck eq ""} {
+        set deck $::compression_deck
+    }
+    return [study_root compression slow_cold $deck $post]
+}
+
+proc waveform {name} {
+    return RUNS_WAVEFORM=[file join $::project tests cases $name]
+}
+
+test runs-vce-usage {the V_CE probe without its three arguments prints its usage} -body {
+    run_study [vce_root] vce_probe.sh "slow_cold -9"
+} -match glob -result {1 {usage: bash doc/runs/vce_probe.sh CORNER LEVEL DEVICE*}}
+
+test runs-vce-corner {a corner name that is no word fails} -body {
+    run_study [vce_root] vce_probe.sh "'slow cold' -9 xq3"
+} -match glob -result {1 {vce_probe: 'slow cold' is no corner name*}}
+
+test runs-vce-level {a level above the top of the V_CE sweep or off the table fails} -body {
+    set above [lindex $compression_levels [expr {[lsearch -exact $compression_levels $::gonmix::dft::vce_top] + 1}]]
+    list [run_study [vce_root] vce_probe.sh "slow_cold $above xq3"] [run_study [vce_root] vce_probe.sh "slow_cold -9.5 xq3"]
+} -match glob -result {{1 {vce_probe: '*' is no step of the V_CE sweep: lo_alone*}} {1 {vce_probe: '-9.5' is no step of the V_CE sweep*}}}
+
+test runs-vce-device {a device that is no npn13G2 of the cell fails} -body {
+    list [run_study [vce_root] vce_probe.sh "slow_cold -9 xrl1"] [run_study [vce_root] vce_probe.sh "slow_cold -9 xq9"]
+} -match glob -result {{1 {vce_probe: xrl1 is no npn13G2 of cells/mixer_core.spice*}} {1 {vce_probe: xq9 is no npn13G2*}}}
+
+test runs-vce-no-netlist {the probe fails without the cell netlist} -body {
+    set root [vce_root]
+    file delete [file join $root cells mixer_core.spice]
+    run_study $root vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: no cell netlist cells/mixer_core.spice*}}
+
+test runs-vce-no-subckt {a cell netlist without the core's subcircuit line fails} -body {
+    set root [vce_root]
+    write [file join $root cells mixer_core.spice] "xq3 ifp lop c1 vss npn13G2 Nx=4\n"
+    run_study $root vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: cells/mixer_core.spice has no .subckt line of mixer_core*}}
+
+test runs-vce-no-run {the probe fails without the bench's run at the corner} -body {
+    run_study [vce_root] vce_probe.sh "tt -9 xq3"
+} -match glob -result {1 {vce_probe: no build/signoff/mixer/spec/compression/tt/run.sp; run signoff first*}}
+
+test runs-vce-garbled-figure {a garbled V_CE in the bench's post log fails} -body {
+    run_study [vce_root "vce_max_v = nan\nnote: vce_max_v in xq3 at step -9 dBm"] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * holds no single number of vce_max_v*}}
+
+test runs-vce-no-note {a bench's post log that names no device fails} -body {
+    run_study [vce_root "vce_max_v = 1.08"] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * names no device of vce_max_v*}}
+
+test runs-vce-two-blocks {a deck with two control blocks fails} -body {
+    run_study [vce_root "" "$compression_deck.control\ntran 1p 2n\n.endc\n"] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * holds no single control block*}}
+
+test runs-vce-no-tran {a control block without a tran line fails} -body {
+    run_study [vce_root "" [string map {tran\  echo\ } $compression_deck]] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * holds no single tran line in its control block*}}
+
+test runs-vce-no-instance {a deck without the core fails} -body {
+    run_study [vce_root "" [string map {xdut xother} $compression_deck]] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * holds 0 instances of mixer_core, not one*}}
+
+test runs-vce-short-instance {a core on fewer nodes than its ports fails} -body {
+    run_study [vce_root "" [string map {" ibias mixer_core" " mixer_core"} $compression_deck]] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: * connects 8 nodes to the 9 ports of mixer_core*}}
+
+test runs-vce-ngspice-fails {a run that ngspice ends with an error status or that prints an error fails} -body {
+    list [run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" {RUNS_NGSPICE=fail}] \
+        [run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" {RUNS_NGSPICE=error}]
+} -match glob -result {{1 {vce_probe: ngspice failed; see build/runs/vce_probe/run.log*}} {1 {vce_probe: ngspice failed*}}}
+
+test runs-vce-no-waveform {a run that wrote no waveform fails} -body {
+    run_study [vce_root] vce_probe.sh "slow_cold -9 xq3"
+} -match glob -result {1 {vce_probe: no waveform file build/runs/vce_probe/vce_probe.dat*}}
+
+test runs-vce-garbled {a garbled waveform fails} -body {
+    run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" [list RUNS_NGSPICE=copy [waveform runs_vce_garbled.dat]]
+} -match glob -result {1 {vce_probe: *'0.9O' is not a number*}}
+
+test runs-vce-no-column {a waveform without the V_CE column fails} -body {
+    run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" [list RUNS_NGSPICE=copy [waveform runs_vce_no_column.dat]]
+} -match glob -result {1 {vce_probe: no column vce in *}}
+
+test runs-vce-one-point {a waveform with one time point in the record fails} -body {
+    run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" [list RUNS_NGSPICE=copy [waveform runs_vce_one_point.dat]]
+} -match glob -result {1 {vce_probe: * holds 1 time points in the record*}}
+
+test runs-vce-peak {the peak within the record, rising or falling, with higher values outside it left out} -body {
+    lmap name {runs_vce_rising.dat runs_vce_falling.dat} {
+        lassign [run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" [list RUNS_NGSPICE=copy [waveform $name]]] status output
+        list $status [lrange [split $output \n] 0 3]
+    }
+} -result [list [list 0 [list "bench at slow_cold: vce_max_v = 1.08" "bench at slow_cold: note: vce_max_v in xq3 at step -9 dBm" \
+    "probe at slow_cold, step -9, xq3: v(ifp) - v(xdut.c1) peaks at 1.1 V at 43.0000 ns, over 4 time points" "difference = 0.0200 V"]] \
+    [list 0 [list "bench at slow_cold: vce_max_v = 1.08" "bench at slow_cold: note: vce_max_v in xq3 at step -9 dBm" \
+    "probe at slow_cold, step -9, xq3: v(ifp) - v(xdut.c1) peaks at 1.1 V at 3.0000 ns, over 4 time points" "difference = 0.0200 V"]]]
+
+test runs-vce-deck {the probe's control block runs one step and writes the device's V_CE, inner nets, ports and ground} -body {
+    set blocks {}
+    foreach arguments {"slow_cold -9 xq3" "slow_cold lo_alone XQ1_1" "slow_cold -9 xq7"} {
+        lassign [run_study [vce_root] vce_probe.sh $arguments {} {build/runs/vce_probe/run.sp}] status output deck
+        lappend blocks [control_block $deck]
+    }
+    set blocks
+} -result [list \
+    {.control {save v(ifp) v(xdut.c1)} {alterparam rf_on = 1} {alterparam level = -9} reset {tran 0.5p 43n 3n 1p} {let vce = v(ifp) - v(xdut.c1)} {set wr_singlescale} {set wr_vecnames} {wrdata vce_probe.dat vce} .endc} \
+    {.control {save v(xdut.c1) v(xdut.e1)} {alterparam rf_on = 0} reset {tran 0.5p 43n 3n 1p} {let vce = v(xdut.c1) - v(xdut.e1)} {set wr_singlescale} {set wr_vecnames} {wrdata vce_probe.dat vce} .endc} \
+    {.control {save v(ifn)} {alterparam rf_on = 1} {alterparam level = -9} reset {tran 0.5p 43n 3n 1p} {let vce = v(ifn) - 0} {set wr_singlescale} {set wr_vecnames} {wrdata vce_probe.dat vce} .endc}]
+
+test runs-vce-deck-outside {the probe's deck keeps the bench's lines outside the control block} -body {
+    lassign [run_study [vce_root] vce_probe.sh "slow_cold -9 xq3" {} {build/runs/vce_probe/run.sp}] status output deck
+    set lines [split $deck \n]
+    list [lrange $lines 0 [lsearch -exact $lines .control]-1] [lrange $lines [lsearch -exact $lines .endc]+1 end]
+} -result [list [lrange [split $compression_deck \n] 0 3] {.end {}}]
+
 cleanupTests

@@ -1,0 +1,127 @@
+#!/bin/bash
+# P1dB of the compression bench at tt against a finer sweep: the bench's
+# deck on the extracted core again, with the table's small-signal level and
+# then steps of 0.25 dB from FROM to TO dBm. The span must hold the top of
+# the V_CE sweep, which the post script reads. Run from the project's root
+# after a whole signoff run, or with SOURCE set to the --out folder of
+# `signoff sim signoff/mixer.toml compression --corner tt --samples 0`.
+# Usage: bash doc/runs/p1db_sweep.sh FROM TO
+set -euo pipefail
+
+if [ $# != 2 ]; then
+    echo "usage: bash doc/runs/p1db_sweep.sh FROM TO, in dBm" >&2
+    exit 2
+fi
+source=${SOURCE:-build/signoff/mixer}
+bench=$source/spec/compression/tt
+out=build/runs/p1db_sweep
+
+# The one number that a post log gives a figure, where two lines fail
+figure() {
+    local values
+    values=$(sed -n "s/^$1 = //p" $2)
+    if ! [[ $values =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; then
+        echo "p1db_sweep: $2 holds no single number of $1" >&2
+        return 1
+    fi
+    echo $values
+}
+
+# The table's levels, then the sweep's
+levels=$(tclsh /dev/stdin "$1" "$2" <<'EOF'
+source benches/dft.tcl
+lassign $argv from to
+foreach value [list $from $to] {
+    if {![regexp $::gonmix::dft::number $value] || abs(double($value)) > 1e3} {
+        puts stderr "p1db_sweep: '$value' is not a level in dBm"
+        exit 1
+    }
+}
+set table [dict get [::gonmix::dft::record_of compression] levels]
+set reference [lindex $table 0]
+set top $::gonmix::dft::vce_top
+set steps [expr {($to - $from) / 0.25}]
+set offset [expr {($top - $from) / 0.25}]
+if {!($from > $reference)} {
+    puts stderr "p1db_sweep: the span starts at $from dBm, not above the small-signal level of $reference dBm"
+    exit 1
+}
+if {!($to > $from)} {
+    puts stderr "p1db_sweep: the span from $from to $to dBm does not rise"
+    exit 1
+}
+if {abs($steps - round($steps)) > 1e-9} {
+    puts stderr "p1db_sweep: the span from $from to $to dBm is no whole number of 0.25 dB steps"
+    exit 1
+}
+if {$from > $top || $to < $top || abs($offset - round($offset)) > 1e-9} {
+    puts stderr "p1db_sweep: the span from $from to $to dBm holds no step at $top dBm, the top of the V_CE sweep"
+    exit 1
+}
+
+# Each level is a transient of about 45 s.
+if {round($steps) + 1 > 16} {
+    puts stderr "p1db_sweep: the span from $from to $to dBm holds [expr {round($steps) + 1}] levels, more than 16"
+    exit 1
+}
+set sweep [list $reference]
+for {set index 0} {$index <= round($steps)} {incr index} {
+    lappend sweep [format %g [expr {$from + 0.25 * $index}]]
+}
+puts $table
+puts $sweep
+EOF
+)
+{ read -r table; read -r sweep; } <<< "$levels"
+from=$1
+
+# The bench's run and figure
+for file in $bench/run.sp $bench/cells.spice $bench/post.log $source/spice/.spiceinit; do
+    [ -f $file ] || { echo "p1db_sweep: no $file; run signoff first" >&2; exit 1; }
+done
+bench_p1db=$(figure p1db_dbm $bench/post.log)
+[ "$(grep -c '^foreach level lo_alone ' $bench/run.sp)" = 1 ] && grep -qxF "foreach level lo_alone $table" $bench/run.sp || {
+    echo "p1db_sweep: $bench/run.sp does not step lo_alone and the table's levels $table" >&2
+    exit 1
+}
+frf=$(sed -n 's/^\.param frf=//p' $bench/run.sp | head -1)
+flo=$(sed -n 's/^\.param flo=//p' $bench/run.sp | head -1)
+
+# The deck with the sweep's levels
+rm -rf $out
+mkdir -p $out
+cp $bench/cells.spice $out/
+sed "s/^foreach level lo_alone .*/foreach level lo_alone $sweep/" $bench/run.sp > $out/run.sp
+
+spice=$(realpath $source/spice)
+if ! (cd $out && SPICE_USERINIT_DIR=$spice /usr/bin/time -f "seconds = %e" -o time.log \
+        ngspice -b run.sp > run.log 2>&1) || grep -qiE '^ *error' $out/run.log; then
+    echo "p1db_sweep: ngspice failed; see $out/run.log" >&2
+    exit 1
+fi
+
+# The post script with the sweep's levels in the bench's record
+if ! SIGNOFF_DIR=$out SIGNOFF_FRF=$frf SIGNOFF_FLO=$flo tclsh /dev/stdin $out "$sweep" > $out/post.log 2>&1 <<'EOF'
+source benches/dft.tcl
+lassign $argv folder levels
+set entry [dict replace [::gonmix::dft::record_of compression] levels $levels]
+exit [expr {![::gonmix::dft::post compression $folder $entry]}]
+EOF
+then
+    echo "p1db_sweep: the post script failed; see $out/post.log" >&2
+    exit 1
+fi
+p1db=$(figure p1db_dbm $out/post.log)
+if grep -q '^note: p1db_dbm is a lower bound' $out/post.log; then
+    echo "p1db_sweep: the gain falls by less than 1 dB up to $p1db dBm; take a higher span" >&2
+    exit 1
+fi
+if ! tclsh <<< "exit [expr {!($p1db > $from)}]"; then
+    echo "p1db_sweep: the gain falls by 1 dB below the span, at $p1db dBm; take a lower span" >&2
+    exit 1
+fi
+
+echo "bench, levels $table dBm: p1db_dbm = $bench_p1db"
+echo "sweep, levels $sweep dBm: p1db_dbm = $p1db"
+tclsh <<< "puts [format {difference = %.3f dB} [expr {$p1db - $bench_p1db}]]"
+cat $out/time.log
