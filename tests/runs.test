@@ -458,6 +458,10 @@ test runs-p1db-stale-deck {a deck that steps other levels than the table fails} 
     run_study [p1db_root "" [study_deck compression "lo_alone -40 -14 -13 -12"]] p1db_sweep.sh "-10 -9"
 } -match glob -result {1 {p1db_sweep: * does not step lo_alone and the table's levels*}}
 
+test runs-p1db-two-loops {a deck with a second foreach line fails} -body {
+    run_study [p1db_root "" [string map [list .endc "foreach level -5\ntran 0.5p 43n 3n 1p\nend\n.endc"] $compression_deck]] p1db_sweep.sh "-10 -9"
+} -match glob -result {1 {p1db_sweep: * does not step lo_alone and the table's levels*}}
+
 test runs-p1db-ngspice-fails {a run that ngspice ends with an error status fails} -body {
     run_study [p1db_root] p1db_sweep.sh "-10 -9" {RUNS_NGSPICE=fail}
 } -match glob -result {1 {p1db_sweep: ngspice failed; see build/runs/p1db_sweep/run.log*}}

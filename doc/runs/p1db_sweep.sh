@@ -12,20 +12,11 @@ if [ $# != 2 ]; then
     echo "usage: bash doc/runs/p1db_sweep.sh FROM TO, in dBm" >&2
     exit 2
 fi
+study=p1db_sweep
 source=${SOURCE:-build/signoff/mixer}
 bench=$source/spec/compression/tt
 out=build/runs/p1db_sweep
-
-# The one number that a post log gives a figure, where two lines fail
-figure() {
-    local values
-    values=$(sed -n "s/^$1 = //p" $2)
-    if ! [[ $values =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; then
-        echo "p1db_sweep: $2 holds no single number of $1" >&2
-        return 1
-    fi
-    echo $values
-}
+. "$(dirname "${BASH_SOURCE[0]}")/rerun.sh"
 
 # The table's levels, then the sweep's
 levels=$(tclsh /dev/stdin "$1" "$2" <<'EOF'
@@ -76,41 +67,14 @@ EOF
 from=$1
 
 # The bench's run and figure
-for file in $bench/run.sp $bench/cells.spice $bench/post.log $source/spice/.spiceinit; do
-    [ -f $file ] || { echo "p1db_sweep: no $file; run signoff first" >&2; exit 1; }
-done
+check_bench
 bench_p1db=$(figure p1db_dbm $bench/post.log)
-[ "$(grep -c '^foreach level lo_alone ' $bench/run.sp)" = 1 ] && grep -qxF "foreach level lo_alone $table" $bench/run.sp || {
-    echo "p1db_sweep: $bench/run.sp does not step lo_alone and the table's levels $table" >&2
-    exit 1
-}
-frf=$(sed -n 's/^\.param frf=//p' $bench/run.sp | head -1)
-flo=$(sed -n 's/^\.param flo=//p' $bench/run.sp | head -1)
+check_steps "lo_alone $table" "lo_alone and the table's levels $table"
 
-# The deck with the sweep's levels
-rm -rf $out
-mkdir -p $out
-cp $bench/cells.spice $out/
-sed "s/^foreach level lo_alone .*/foreach level lo_alone $sweep/" $bench/run.sp > $out/run.sp
-
-spice=$(realpath $source/spice)
-if ! (cd $out && SPICE_USERINIT_DIR=$spice /usr/bin/time -f "seconds = %e" -o time.log \
-        ngspice -b run.sp > run.log 2>&1) || grep -qiE '^ *error' $out/run.log; then
-    echo "p1db_sweep: ngspice failed; see $out/run.log" >&2
-    exit 1
-fi
-
-# The post script with the sweep's levels in the bench's record
-if ! SIGNOFF_DIR=$out SIGNOFF_FRF=$frf SIGNOFF_FLO=$flo tclsh /dev/stdin $out "$sweep" > $out/post.log 2>&1 <<'EOF'
-source benches/dft.tcl
-lassign $argv folder levels
-set entry [dict replace [::gonmix::dft::record_of compression] levels $levels]
-exit [expr {![::gonmix::dft::post compression $folder $entry]}]
-EOF
-then
-    echo "p1db_sweep: the post script failed; see $out/post.log" >&2
-    exit 1
-fi
+# The deck and the post script with the sweep's levels
+write_deck "lo_alone $sweep"
+run_ngspice
+run_post compression "$sweep"
 p1db=$(figure p1db_dbm $out/post.log)
 if grep -q '^note: p1db_dbm is a lower bound' $out/post.log; then
     echo "p1db_sweep: the gain falls by less than 1 dB up to $p1db dBm; take a higher span" >&2

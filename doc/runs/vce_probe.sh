@@ -14,20 +14,11 @@ if [ $# != 3 ]; then
     exit 2
 fi
 corner=$1 level=$2 device=$3
+study=vce_probe
 source=${SOURCE:-build/signoff/mixer}
 bench=$source/spec/compression/$corner
 out=build/runs/vce_probe
-
-# The one number that a post log gives a figure, where two lines fail
-figure() {
-    local values
-    values=$(sed -n "s/^$1 = //p" $2)
-    if ! [[ $values =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; then
-        echo "vce_probe: $2 holds no single number of $1" >&2
-        return 1
-    fi
-    echo $values
-}
+. "$(dirname "${BASH_SOURCE[0]}")/rerun.sh"
 
 # The step and the device's collector and emitter nets
 [[ $corner =~ ^[a-z0-9_]+$ ]] || { echo "vce_probe: '$corner' is no corner name" >&2; exit 1; }
@@ -63,9 +54,7 @@ EOF
 read -r device collector emitter <<< "$nets"
 
 # The bench's run and figure
-for file in $bench/run.sp $bench/cells.spice $bench/post.log $source/spice/.spiceinit; do
-    [ -f $file ] || { echo "vce_probe: no $file; run signoff first" >&2; exit 1; }
-done
+check_bench
 bench_vce=$(figure vce_max_v $bench/post.log)
 bench_note=$(grep '^note: vce_max_v in ' $bench/post.log) || {
     echo "vce_probe: $bench/post.log names no device of vce_max_v" >&2
@@ -73,9 +62,7 @@ bench_note=$(grep '^note: vce_max_v in ' $bench/post.log) || {
 }
 
 # The deck with one step and a control block that writes V_CE as simulated
-rm -rf $out
-mkdir -p $out
-cp $bench/cells.spice $out/
+new_folder
 probe=$(tclsh /dev/stdin $bench/run.sp $out/run.sp "$level" $collector $emitter <<'EOF'
 source benches/dft.tcl
 lassign $argv from to level collector emitter
@@ -134,12 +121,7 @@ puts [join $voltages " - "]
 EOF
 )
 
-spice=$(realpath $source/spice)
-if ! (cd $out && SPICE_USERINIT_DIR=$spice /usr/bin/time -f "seconds = %e" -o time.log \
-        ngspice -b run.sp > run.log 2>&1) || grep -qiE '^ *error' $out/run.log; then
-    echo "vce_probe: ngspice failed; see $out/run.log" >&2
-    exit 1
-fi
+run_ngspice
 
 # The peak over the bench's record at ngspice's time points
 peak=$(tclsh /dev/stdin $out/vce_probe.dat <<'EOF'
