@@ -8,14 +8,16 @@ namespace eval ::gonmix::dft {
     # and idle must read within 1 uA of the reference run, which uses gear,
     # so idle takes gear at the reference's step. compression keeps to the
     # 1 ps of design review case U2. The IM3 lines of twotone read 0.3 dB
-    # off with trap at 1 ps, so twotone takes gear at 0.5 ps as well (CI
-    # budget, section Levers).
+    # off with trap at 1 ps, so twotone takes gear at 0.5 ps as well. They
+    # also follow the self-heating of the npn13G2, whose thermal time
+    # constant is about 5 ns, so twotone settles for 20 ns (CI budget,
+    # section Levers).
     variable benches {
         conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
         idle {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
         compression {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 1e-12 method trap
             levels {-40 -12 -11 -10 -9 -8}}
-        twotone {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear
+        twotone {settle 20e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear
             levels {-30 -25}}
     }
 
@@ -35,9 +37,9 @@ namespace eval ::gonmix::dft {
     variable cell_netlist cells/mixer_core.spice
 
     # Record of the reference run, which benches/reference.tcl writes into
-    # a copy of each deck. It is the benches' record before they were
-    # shortened, at the output step.
-    variable reference {settle 10e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
+    # a copy of each deck. It is the benches' 40 ns record at the output
+    # step, after four of the npn13G2's thermal time constants.
+    variable reference {settle 20e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
 
     # IF offsets of the conv comb after its first line at frf - flo
     variable comb_offsets {0.5e9 1e9 2e9 3e9 4e9 6e9 8e9}

@@ -46,7 +46,7 @@ foreach level -30 -25
   let index = index + 1
   alterparam level = $level
   reset
-  tran 0.5p 43n 3n 0.5p
+  tran 0.5p 60n 20n 0.5p
   set polydegree = 3
   set original = $curplot
   linearize v(ifp)
