@@ -8,11 +8,12 @@ cores of this machine, with an empty HOME as CI has it.
 Timed run
 ---------
 
-The run below is ``.ci/run`` on a clean clone of commit ``092e3aa`` under
-``taskset -c 0,1``, with no other run on the machine and no locale set in
-its environment. It ended with exit status 0 and SIGNOFF OPEN after 524 s,
-8.7 minutes. Each stage's time is read from a time stamp on every line of
-its output.
+The run below is ``.ci/run`` on a clean clone of commit ``5f20d3c`` under
+``taskset -c 0,1``, with no locale set in its environment. It was not
+alone on the machine: ``make reference`` ran on the other six cores
+throughout, under ``taskset -c 2-7``. The run ended with SIGNOFF PASS after
+2539 s, 42.3 minutes, and make reported no error. Each stage's time is
+read from a time stamp on every line of its output.
 
 .. list-table:: Stages
    :header-rows: 1
@@ -25,32 +26,64 @@ its output.
        mixer_core and the four range cells
      - 14
    * - tests
-     - ``tclsh tests/all.tcl``, 465 cases, of which the layout tests'
+     - ``tclsh tests/all.tcl``, 681 cases, of which the layout tests'
        KLayout, Magic and make runs take most
-     - 76
+     - 82
    * - signoff
-     - ``signoff run signoff/mixer.toml``, the spec check 434 s, with drc
-       (15 s), lvs (28 s) and pex (28 s) of the five cells alongside it
-     - 434
+     - ``signoff run signoff/mixer.toml``, the spec check 2442 s, with drc
+       (15 s), lvs (16 s) and pex (16 s) of the five cells alongside it
+     - 2443
    * - whole run
      -
-     - 524
+     - 2539
 
-The spec check took 1919 s on commit ``7710adb`` and 2194 s on commit
-``dae838e``, the last two timed runs before the benches were shortened. The
-434 s are 23 % of the first and 20 % of the second. Its 54 transients took
-28.7 s a conv run and 13.9 s an idle run on average, with both cores busy,
-where the 50 ns transients of ``dae838e`` took about 81 s each.
+The spec check's runs took these times on average, with both cores busy.
+They add up to 4741 s, which the two cores shared. The compression bench
+takes half of the stage.
+
+.. list-table:: Spec check by bench
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds a run
+     - seconds in all
+   * - conv
+     - 7
+     - 30
+     - 213
+   * - compression
+     - 7
+     - 336
+     - 2358
+   * - idle
+     - 47
+     - 15
+     - 712
+   * - twotone
+     - 7
+     - 207
+     - 1454
+   * - match
+     - 7
+     - under 1
+     - 4
+
+The timed run before this issue, on commit ``092e3aa`` with no other run
+on the machine, took 524 s in all, with a spec check of 434 s. The same
+conv and idle runs took 28.7 s and 13.9 s there.
 
 Spec stage
 ----------
 
 The spec stage runs each bench on the extracted core at every corner, and
-idle also at the 40 mismatch samples of the lo_leakage_mc row. Both benches
-resample their raw vectors onto a 0.5 ps grid with ngspice's
-``interpolate()`` at ``polydegree = 3``, and both records hold whole
-periods of every tone. The records stand in one table of
+idle also at the 40 mismatch samples of the lo_leakage_mc row. The
+transient benches resample their raw vectors onto a 0.5 ps grid with
+ngspice's ``interpolate()`` at ``polydegree = 3``, and every record holds
+whole periods of every tone. The records stand in one table of
 ``benches/dft.tcl``, which ``tests/dft.test`` holds the decks to.
+compression and twotone run one transient for each level of the table,
+and compression one more with the LO alone first.
 
 .. list-table:: Benches of the spec stage
    :header-rows: 1
@@ -61,28 +94,55 @@ periods of every tone. The records stand in one table of
      - maximum step
      - method
      - runs
+     - transients a run
    * - conv
      - 3 ns
      - 40 ns
      - 2 ps
      - trap
      - 7
+     - 1
    * - idle
      - 3 ns
      - 5 ns
      - 0.5 ps
      - gear
      - 47
+     - 1
+   * - compression
+     - 3 ns
+     - 40 ns
+     - 1 ps
+     - trap
+     - 7
+     - 7
+   * - twotone
+     - 20 ns
+     - 40 ns
+     - 0.5 ps
+     - gear
+     - 7
+     - 2
+   * - match
+     - AC at 24.1 GHz
+     -
+     -
+     -
+     - 7
+     -
 
 Reference run
 -------------
 
-``make reference`` runs outside CI. It runs conv and idle at every corner
-and at two mismatch samples at tt, once as the benches stand and once with
-the decks that ``benches/reference.tcl`` writes from them: gear, a 0.5 ps
-maximum step and the old 10 ns settle before a 40 ns record. Then it prints
-each figure beside the other and fails when one is missing or beyond its
-bound. Two samples are the fewest that ``signoff sim`` runs.
+``make reference`` runs outside CI. It runs conv, idle, compression and
+twotone at every corner and at two mismatch samples at tt, once as the
+benches stand and once with the decks that ``benches/reference.tcl``
+writes from them: gear, a 0.5 ps maximum step and a 20 ns settle before a
+40 ns record. Then it prints each figure beside the other and fails when
+one is missing or beyond its bound. Two samples are the fewest that
+``signoff sim`` runs. conv and idle are compared at the samples too, and
+compression and twotone at the corners only, since no row of theirs draws
+samples. The match bench is an AC analysis and has no record.
 
 .. list-table:: Bounds of the reference run
    :header-rows: 1
@@ -97,55 +157,95 @@ bound. Two samples are the fewest that ``signoff sim`` runs.
      - 0.001 mA
    * - lo_leak_dbm
      - 0.2 dB
+   * - p1db_dbm
+     - 0.05 dB
+   * - vce_max_v
+     - 0.002 V
+   * - iip3_dbm
+     - 0.1 dB
 
-The output below is ``make reference JOBS=4`` on a clean clone of commit
-``242c732`` under ``taskset -c 4,5,6,7``, which took 578 s while a timed
-``.ci/run`` and a schematic run held the other four cores. The benches of
-that commit are those of the timed run above. All 36 figures are within
-their bounds. The largest differences are 0.0099 dB of gain at tt_cold,
-0.0055 GHz of bandwidth, 0.0003 mA of supply current at slow_cold and
-0.0092 dB of leakage at tt_cold.
+The output below is ``make reference JOBS=6`` on a clean clone of commit
+``5f20d3c`` under ``taskset -c 2-7``, while the timed run above held cores
+0 and 1. Its benches are those of the timed run. 56 of the 57 figures are
+within their bounds. The one beyond is vce_max_v at fast_hot, which the
+bench reads 2.2 mV under the reference against a bound of 2 mV. The
+bench's 3 ns settle leaves the npn13G2's self-heating unsettled there, the
+hottest corner at the highest supply, and the same comparison against a
+10 ns reference on commit ``0d99f4c`` read 1.7 mV under. At slow_cold,
+the hbt_vce row's worst corner, the bench reads 0.4 mV over its
+reference, and the row has 0.12 V of margin. The miss stays listed in
+``signoff/pending`` as ``gonmix:miss:reference_vce_fast_hot``. A 10 ns
+compression settle would cost about 3 minutes of the budget below. The
+other largest differences are 0.0098 dB of gain at tt_cold, 0.0054 GHz of
+bandwidth, 0.0004 mA of supply current at slow_cold, 0.020 dB of leakage
+at tt_cold and 0.018 dB of P1dB at fast_hot.
+
+twotone now runs gear at 0.5 ps after 20 ns, the reference's record and
+method, so the two read the same figures and the reference run finds no
+error of twotone's own record. The settle and step studies under Levers
+are what hold that record.
 
 ::
 
-    bench  place        figure               fast    reference  difference  bound  verdict
-    conv   tt           gain_db           12.3759      12.3702     +0.0057   0.03  within
-    conv   tt           if_bw_ghz         2.69434      2.69924     -0.0049   0.03  within
-    idle   tt           idd_ma            3.58555      3.58547     +0.0001  0.001  within
-    idle   tt           lo_leak_dbm      -87.6281     -87.6278     -0.0003    0.2  within
-    conv   tt_cold      gain_db           13.0556      13.0457     +0.0099   0.03  within
-    conv   tt_cold      if_bw_ghz         2.70564      2.71103     -0.0054   0.03  within
-    idle   tt_cold      idd_ma            3.58626      3.58638     -0.0001  0.001  within
-    idle   tt_cold      lo_leak_dbm      -88.4807     -88.4715     -0.0092    0.2  within
-    conv   tt_hot       gain_db           11.4133      11.4063     +0.0070   0.03  within
-    conv   tt_hot       if_bw_ghz         2.65121      2.65583     -0.0046   0.03  within
-    idle   tt_hot       idd_ma            3.58511      3.58504     +0.0001  0.001  within
-    idle   tt_hot       lo_leak_dbm      -86.8594     -86.8519     -0.0075    0.2  within
-    conv   slow_cold    gain_db           13.0501      13.0436     +0.0065   0.03  within
-    conv   slow_cold    if_bw_ghz         2.49548      2.49986     -0.0044   0.03  within
-    idle   slow_cold    idd_ma            3.48237      3.48264     -0.0003  0.001  within
-    idle   slow_cold    lo_leak_dbm      -85.8748     -85.8699     -0.0049    0.2  within
-    conv   slow_hot     gain_db           11.2985      11.2991     -0.0006   0.03  within
-    conv   slow_hot     if_bw_ghz         2.46009      2.46364     -0.0035   0.03  within
-    idle   slow_hot     idd_ma            3.44607      3.44613     -0.0001  0.001  within
-    idle   slow_hot     lo_leak_dbm      -85.4921     -85.4881     -0.0040    0.2  within
-    conv   fast_cold    gain_db           13.1081       13.099     +0.0091   0.03  within
-    conv   fast_cold    if_bw_ghz         2.95983      2.96534     -0.0055   0.03  within
-    idle   fast_cold    idd_ma            3.67534      3.67549     -0.0002  0.001  within
-    idle   fast_cold    lo_leak_dbm      -89.3857      -89.387     +0.0013    0.2  within
-    conv   fast_hot     gain_db           11.3966      11.3903     +0.0063   0.03  within
-    conv   fast_hot     if_bw_ghz         2.89379      2.89884     -0.0050   0.03  within
-    idle   fast_hot     idd_ma            3.66676      3.66669     +0.0001  0.001  within
-    idle   fast_hot     lo_leak_dbm       -88.847     -88.8442     -0.0028    0.2  within
-    conv   tt_sample_1  gain_db           12.3937      12.3852     +0.0085   0.03  within
-    conv   tt_sample_1  if_bw_ghz         2.66716      2.67269     -0.0055   0.03  within
-    idle   tt_sample_1  idd_ma            3.55509      3.55501     +0.0001  0.001  within
-    idle   tt_sample_1  lo_leak_dbm        -54.54     -54.5367     -0.0033    0.2  within
-    conv   tt_sample_2  gain_db           12.3848      12.3793     +0.0055   0.03  within
-    conv   tt_sample_2  if_bw_ghz         2.65371      2.65834     -0.0046   0.03  within
-    idle   tt_sample_2  idd_ma            3.62973      3.62964     +0.0001  0.001  within
-    idle   tt_sample_2  lo_leak_dbm      -67.6591     -67.6568     -0.0023    0.2  within
-    reference: all 36 figures within their bounds
+    bench       place        figure               fast    reference  difference  bound  verdict
+    conv        tt           gain_db           12.3759        12.37     +0.0059   0.03  within
+    conv        tt           if_bw_ghz         2.69434       2.6994     -0.0051   0.03  within
+    idle        tt           idd_ma            3.58555      3.58547     +0.0001  0.001  within
+    idle        tt           lo_leak_dbm      -87.6281     -87.6274     -0.0007    0.2  within
+    compression tt           p1db_dbm         -9.45051     -9.45085     +0.0003   0.05  within
+    compression tt           vce_max_v        0.977007      0.97728     -0.0003  0.002  within
+    twotone     tt           iip3_dbm        -0.791713    -0.791713     +0.0000    0.1  within
+    conv        tt_cold      gain_db           13.0556      13.0458     +0.0098   0.03  within
+    conv        tt_cold      if_bw_ghz         2.70564      2.71098     -0.0053   0.03  within
+    idle        tt_cold      idd_ma            3.58626      3.58639     -0.0001  0.001  within
+    idle        tt_cold      lo_leak_dbm      -88.4807     -88.4604     -0.0203    0.2  within
+    compression tt_cold      p1db_dbm          -10.337     -10.3395     +0.0025   0.05  within
+    compression tt_cold      vce_max_v         1.03512      1.03498     +0.0001  0.002  within
+    twotone     tt_cold      iip3_dbm         -1.98932     -1.98932     +0.0000    0.1  within
+    conv        tt_hot       gain_db           11.4133      11.4063     +0.0070   0.03  within
+    conv        tt_hot       if_bw_ghz         2.65121      2.65584     -0.0046   0.03  within
+    idle        tt_hot       idd_ma            3.58511      3.58505     +0.0001  0.001  within
+    idle        tt_hot       lo_leak_dbm      -86.8594     -86.8478     -0.0116    0.2  within
+    compression tt_hot       p1db_dbm          -8.4122     -8.42037     +0.0082   0.05  within
+    compression tt_hot       vce_max_v        0.894456     0.895174     -0.0007  0.002  within
+    twotone     tt_hot       iip3_dbm         0.818937     0.818937     +0.0000    0.1  within
+    conv        slow_cold    gain_db           13.0501      13.0435     +0.0066   0.03  within
+    conv        slow_cold    if_bw_ghz         2.49548      2.49988     -0.0044   0.03  within
+    idle        slow_cold    idd_ma            3.48237      3.48272     -0.0004  0.001  within
+    idle        slow_cold    lo_leak_dbm      -85.8748     -85.8734     -0.0014    0.2  within
+    compression slow_cold    p1db_dbm         -9.97729     -9.98394     +0.0067   0.05  within
+    compression slow_cold    vce_max_v         1.07858      1.07822     +0.0004  0.002  within
+    twotone     slow_cold    iip3_dbm         -1.79948     -1.79948     +0.0000    0.1  within
+    conv        slow_hot     gain_db           11.2985       11.299     -0.0005   0.03  within
+    conv        slow_hot     if_bw_ghz         2.46009      2.46369     -0.0036   0.03  within
+    idle        slow_hot     idd_ma            3.44607      3.44618     -0.0001  0.001  within
+    idle        slow_hot     lo_leak_dbm      -85.4921     -85.4858     -0.0063    0.2  within
+    compression slow_hot     p1db_dbm         -8.01983     -8.02149     +0.0017   0.05  within
+    compression slow_hot     vce_max_v         1.03158      1.03113     +0.0004  0.002  within
+    twotone     slow_hot     iip3_dbm         0.948356     0.948356     +0.0000    0.1  within
+    conv        fast_cold    gain_db           13.1081       13.099     +0.0091   0.03  within
+    conv        fast_cold    if_bw_ghz         2.95983       2.9652     -0.0054   0.03  within
+    idle        fast_cold    idd_ma            3.67534      3.67549     -0.0002  0.001  within
+    idle        fast_cold    lo_leak_dbm      -89.3857     -89.3959     +0.0102    0.2  within
+    compression fast_cold    p1db_dbm         -10.9169      -10.906     -0.0109   0.05  within
+    compression fast_cold    vce_max_v         1.01085      1.01058     +0.0003  0.002  within
+    twotone     fast_cold    iip3_dbm         -4.36463     -4.36463     +0.0000    0.1  within
+    conv        fast_hot     gain_db           11.3966      11.3902     +0.0064   0.03  within
+    conv        fast_hot     if_bw_ghz         2.89379      2.89886     -0.0051   0.03  within
+    idle        fast_hot     idd_ma            3.66676      3.66669     +0.0001  0.001  within
+    idle        fast_hot     lo_leak_dbm       -88.847     -88.8487     +0.0017    0.2  within
+    compression fast_hot     p1db_dbm         -8.76831     -8.78671     +0.0184   0.05  within
+    compression fast_hot     vce_max_v        0.818281     0.820499     -0.0022  0.002  beyond
+    twotone     fast_hot     iip3_dbm        0.0342069    0.0342069     +0.0000    0.1  within
+    conv        tt_sample_1  gain_db           12.3937      12.3853     +0.0084   0.03  within
+    conv        tt_sample_1  if_bw_ghz         2.66716      2.67258     -0.0054   0.03  within
+    idle        tt_sample_1  idd_ma            3.55509      3.55501     +0.0001  0.001  within
+    idle        tt_sample_1  lo_leak_dbm        -54.54     -54.5366     -0.0034    0.2  within
+    conv        tt_sample_2  gain_db           12.3848      12.3792     +0.0056   0.03  within
+    conv        tt_sample_2  if_bw_ghz         2.65371      2.65833     -0.0046   0.03  within
+    idle        tt_sample_2  idd_ma            3.62973      3.62964     +0.0001  0.001  within
+    idle        tt_sample_2  lo_leak_dbm      -67.6591     -67.6561     -0.0030    0.2  within
+    reference: 1 of 57 figures beyond their bounds
 
 The mismatch statistic of the lo_leakage_mc row is compared as the
 statistic of its 40 samples, because a changed instance list changes every
@@ -161,11 +261,12 @@ doc/runs/klu.sh`` on a clone of commit ``59fdd40``, whose idle bench ran gear
 at a 1 ps maximum step over 50 ns, after its whole sign-off run, each
 solver pinned to a core of its own while a timed run held two others.
 
-The maximum steps and methods come from the runs below. Each is ``bash
-doc/runs/steps.sh`` on the reference run of commit ``242c732`` above, which
+The maximum steps and methods of conv and idle come from the runs below.
+Each is ``bash doc/runs/steps.sh`` on ``make reference JOBS=4`` on a clean
+clone of commit ``242c732``, whose reference settled for 10 ns. The script
 runs one of its fast runs again with another tran line and method, one
-core a run while five others ran the same way. The reference column is the
-reference run's figure at the same place.
+core a run while five others ran the same way. The reference column is
+that reference run's figure at the same place.
 
 .. list-table:: conv at tt and at the first mismatch sample
    :header-rows: 1
@@ -313,34 +414,111 @@ The tail mirror is now 34 fingers of 10 um in place of 68 of 5 um, and the
 RF pair four units a side in place of one transistor. We did not time the
 mirror change apart from the bench change.
 
+The compression bench runs trap at 1 ps, the largest step that design
+review case U2 allows. At tt a run of its deck at 0.5 ps with gear after a
+10 ns settle read P1dB -9.45096 dBm and V_CE 0.977098 V, where the bench
+reads -9.45051 dBm and 0.977007 V. That run was ``signoff sim`` of the
+deck with its tran and option lines changed, on the tree of commit
+``0d99f4c``, with the post script's ``reference`` record of that commit.
+
+The two-tone bench reads IM3 lines some 58 dB under the fundamentals, and
+those are more sensitive to the step and to the settle than the gain. The
+runs below are ``signoff sim`` of the two-tone deck with ``--samples 0``,
+each with its tran and option lines changed, on the circuit and post
+script of commit ``0d99f4c``. The first table was run before that commit
+moved the bench from trap at 1 ps to gear at 0.5 ps. The runs shared the
+machine with others, so their times are left out. The first table is at
+tt.
+
+.. list-table:: twotone at tt, step and method
+   :header-rows: 1
+
+   * - method, maximum step and settle
+     - iip3_dbm
+     - im3_slope
+   * - trap, 2 ps, 3 ns
+     - -0.5415
+     - 3.0125
+   * - trap, 1 ps, 3 ns
+     - -0.9352
+     - 2.9174
+   * - trap, 1 ps, 10 ns
+     - -0.9161
+     - 2.9290
+   * - trap, 0.5 ps, 3 ns
+     - -0.8853
+     - 2.9579
+   * - gear, 0.5 ps, 3 ns
+     - -0.8109
+     - 2.9630
+   * - gear, 0.5 ps, 10 ns
+     - -0.7888
+     - 2.9635
+
+Trap reads IIP3 0.15 dB under gear at 1 ps and still 0.10 dB under at
+0.5 ps, so twotone takes gear at 0.5 ps, as idle does. With gear at
+0.5 ps, ``make reference`` on commit ``0d99f4c`` then read IIP3 0.13 dB
+under its 10 ns reference at tt_hot and 0.12 dB under at tt_cold, past the
+0.1 dB bound. The cause is the npn13G2's self-heating. The kit's model
+gives a quad device of Nx = 4 a thermal resistance of 3.26 kohm and
+1.60 pF, a time constant of 5.2 ns, and the LO changes each quad device's
+dissipation when it starts. The second table is gear at 0.5 ps at tt_hot
+and tt_cold with the settle changed. The 3 ns rows are the timed run of
+commit ``97e58ec``, whose two-tone bench is that of ``0d99f4c``, and the
+10 ns rows the reference run of commit ``0d99f4c``.
+
+.. list-table:: twotone at tt_hot and tt_cold, settle
+   :header-rows: 1
+
+   * - settle
+     - iip3_dbm at tt_hot
+     - iip3_dbm at tt_cold
+   * - 3 ns
+     - 0.6461
+     - -2.0957
+   * - 5 ns
+     - 0.7053
+     - -2.0077
+   * - 6 ns
+     - 0.6976
+     - -2.0049
+   * - 10 ns
+     - 0.7745
+     - -1.9800
+   * - 20 ns
+     - 0.8189
+     -
+   * - 30 ns
+     - 0.8250
+     -
+
+From 20 to 30 ns of settle IIP3 moves by 0.006 dB, and from 3 to 20 ns by
+0.173 dB. twotone therefore settles for 20 ns, four thermal time constants,
+and the reference run does too for every bench.
+
 Budget left
 -----------
 
-The next issue adds the compression, two-tone and match benches, and a
-later one the noise bench. The compression bench runs about eight steps at
-each of seven corners, each step a 40 ns record after a short settle at a
-maximum step of 1 ps or less (design review, case U2). conv at 1 ps took
-34.9 s on one core in the step study above, and a run on two busy cores
-takes about 1.3 times as long as on one free core, so the 56 steps are
-about 21 minutes on two cores. Seven two-tone runs like conv add
-about 2 minutes, the match bench is an AC analysis of seconds, and seven
-noise runs of one short transient each add about 2 minutes.
+The timed run took 42.3 minutes of the 45 that we budget, so 2.7 minutes
+are left, and the noise bench of a later issue needs about 2 minutes for
+seven runs of one short transient. The run shared the machine with six
+reference runs, and its tests took 82 s where the quiet run of ``092e3aa``
+took 76 s, so a quiet run is likely shorter, but we have not timed one.
+The levers below are not taken yet.
 
-.. list-table:: Budget on 2 cores
+.. list-table:: Levers on the spec check
    :header-rows: 1
 
-   * - part
-     - minutes
-   * - build and tests, as timed
-     - 1.5
-   * - signoff, as timed
-     - 7.2
-   * - compression, 56 steps
-     - about 21
-   * - two-tone, match and noise
-     - about 4
-   * - total
-     - about 34
+   * - lever
+     - saves, on 2 cores
+   * - the compression bench's LO-alone transient over a 5 ns record, as
+       idle reads, in place of 40 ns
+     - about 2.3 minutes
+   * - the two-tone bench's two levels in one transient, with one thermal
+       settle and 3 ns after the change of level
+     - about 1.7 minutes
+   * - the compression levels without -8 dBm, which would leave P1dB as a
+       lower bound at slow_hot, tt_hot and fast_hot
+     - about 2.8 minutes
 
-That leaves about 11 minutes under the 45 that we budget. The compression
-bench is the part to watch.
+The noise issue must take at least one of them, or time a quiet run first.

@@ -30,12 +30,14 @@ Findings of the design review
      - high
      - The first cut biases both bases from a replica of the load, a chain
        of load-resistor units fed by a mirrored share of the 100 uA
-       reference, so the bias tracks I x R_L. The V_CE budget with LO lift
-       and IF swing comes with the compression bench.
-     - Not built yet. The hbt_vce row comes with the compression bench of
-       the next issue (pending row ``mixer:spec:hbt_vce``). The theory test
-       of predicted against simulated V_CE comes with the design by theory
-       (``gonmix:sizing:theory``).
+       reference, so the bias tracks I x R_L. The compression bench takes
+       the highest V_CE of every npn13G2 with the LO alone and at every
+       level up to -9 dBm, and the first cut holds it under 1.2 V at every
+       corner without change, at 1.079 V at most (slow_cold, quad, -9 dBm,
+       timed run of commit ``5f20d3c`` in the CI budget).
+     - The hbt_vce row at the seven corners in every ``signoff run``. The
+       theory test of predicted against simulated V_CE comes with the
+       design by theory (``gonmix:sizing:theory``).
    * - R2
      - The quoted first cut had 112.6 ohm RF terminations and a
        degeneration under the kit's 0.5 um minimum length, which the PCell
@@ -74,9 +76,14 @@ Findings of the design review
        11.33 dB at slow_hot, and fast_hot gives 11.58 dB (``signoff sim
        signoff/mixer.toml conv idle --schematic --samples 0`` on commit
        ``b8b2f27``, in the mixer_core page, section Figures at each
-       corner). The screening corners tt, fast_hot, fast_cold and slow_hot
-       with 0.3 dB of margin belong to the search.
-     - The conversion_gain row at seven corners in every ``signoff run``.
+       corner). On the extracted core the trade is now measured at every
+       corner: gain 11.30 dB and P1dB -8.02 dBm at slow_hot, 11.40 dB and
+       -8.77 dBm at fast_hot, 13.11 dB and -10.92 dBm at fast_cold (timed
+       run of commit ``5f20d3c`` in the CI budget). The screening corners
+       tt, fast_hot, fast_cold and slow_hot with 0.3 dB of margin belong to
+       the search.
+     - The conversion_gain and input_p1db rows at seven corners in every
+       ``signoff run``.
        The search test comes with the design by simulation
        (``gonmix:sizing:search``).
    * - R5
@@ -113,9 +120,9 @@ Findings of the design review
      - medium
      - ``signoff/pending`` holds one row per failing item from the first
        whole run, and no ``mixer:*`` row is kept. A failing item that has a
-       figure gives it in its row. The two open rows of the specification,
-       input_p1db and hbt_vce, have no figure yet because their bench is
-       not built, and their rows say so.
+       figure gives it in its row. The two rows of the compression bench,
+       input_p1db and hbt_vce, were dropped in the landing where both
+       first passed at every corner.
      - The whole ``signoff run`` in ``make check`` on every landing.
    * - R8
      - With no passing candidate the search kept nothing.
@@ -347,11 +354,14 @@ are no figures of ``mixer_core``. The later change of idle to gear at
        gear, and vce_max read 6.6 mV low at -9 dBm. The reference run
        does not hold p1db_dbm or vce_max_v.
      - medium
-     - Not built yet. The compression bench of the next issue runs at a
-       maximum step of 1 ps or less (trap at 1 ps read within 0.003 dB of
-       the reference in the review's core), and the reference run gains
-       p1db_dbm and vce_max_v with their bounds.
-     - ``mixer:spec:input_p1db`` and ``mixer:spec:hbt_vce``.
+     - The compression bench runs trap at 1 ps. ``make reference`` on
+       commit ``5f20d3c``, at 0.5 ps with gear after 20 ns, holds
+       p1db_dbm within 0.05 dB at every corner, at most 0.018 dB off, and
+       vce_max_v within 0.002 V at every corner but fast_hot. There the
+       bench reads V_CE 2.2 mV under the reference, because its 3 ns
+       settle leaves the npn13G2's self-heating unsettled (CI budget,
+       section Reference run).
+     - ``make reference``, and ``gonmix:miss:reference_vce_fast_hot``.
    * - U3
      - Cubic resampling across a 3 ps step could alias into the IF lines
        or the 24 GHz lines.
@@ -383,10 +393,10 @@ are no figures of ``mixer_core``. The later change of idle to gear at
        of bias at the cold corners where V_CE is tightest.
      - low
      - The supply current row has 0.3 mA of margin. The V_CE guard is
-       judged by hbt_vce once the compression bench exists. The process
-       file is to characterise the mirror device at each finger width
-       that the mirror uses.
-     - ``mixer:spec:hbt_vce``, ``gonmix:process:characterise``.
+       judged by hbt_vce at every corner, with 0.12 V of margin at
+       slow_cold. The process file is to characterise the mirror device at
+       each finger width that the mirror uses.
+     - The hbt_vce row, ``gonmix:process:characterise``.
    * - U6
      - Four units of Nx = 2 per side could cost f_T, capacitance or gain
        against one Nx = 8.

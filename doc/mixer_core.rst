@@ -171,12 +171,14 @@ Figures at each corner
 ----------------------
 
 The figures below come from the timed ``.ci/run`` on a clean clone of
-commit ``092e3aa`` that the document titled "CI budget" gives, which ran
+commit ``5f20d3c`` that the document titled "CI budget" gives, which ran
 the whole ``signoff run signoff/mixer.toml`` on the extracted core
-(capacitance only, the default extraction). The verdict was SIGNOFF OPEN,
-with drc, lvs and pex passing and only the two rows of the compression
-bench open. The reference run of the same document holds each figure of
-these benches to a run at a 0.5 ps step with gear, at every corner.
+(capacitance only, the default extraction). Every binding row is met at
+every corner, and drc, lvs and pex pass. The verdict was SIGNOFF OPEN,
+because the pending list still holds the parts of the specification that
+are not built. The reference run of the same document holds each figure of
+conv, idle, compression and twotone to a run at a 0.5 ps step with gear,
+at every corner.
 
 .. list-table:: Extracted core, first cut
    :header-rows: 1
@@ -229,8 +231,100 @@ these benches to a run at a 0.5 ps step with gear, at every corner.
 
 Over 40 mismatch samples at tt, the LO leakage is -42.16 dBm as mean plus
 three sigma, against at most -30 dBm (see Mismatch below). Gain is the
-tight row, with 1.30 dB of margin at slow_hot. Input P1dB and the HBT V_CE
-come with the compression bench of the next issue.
+tight row, with 1.30 dB of margin at slow_hot.
+
+The compression bench runs the LO alone and then one 40 ns record at each
+of the RF levels -40, -12, -11, -10, -9 and -8 dBm. P1dB is interpolated
+between the two levels that straddle 1 dB of compression from the gain at
+-40 dBm, and the highest V_CE is taken over every npn13G2, with the LO
+alone and at every level up to -9 dBm. V_CE is read between the device's
+collector and emitter nets of the cell over each record, so the 3 ns
+settle before it is left out. The two-tone bench drives tones at
+24.100 and 24.125 GHz at -30 and -25 dBm each, and settles for 20 ns
+before its record, since the IM3 lines follow the npn13G2's self-heating
+(CI budget, section Levers). Its IIP3 is
+P_in + (P_fund - P_IM3) / 2 at -30 dBm on the worse of the two sides, and
+im3_slope is the rise of that side's IM3 line over the rise of its
+fundamental between the two levels, 3 in the cubic region. The match
+bench is an AC analysis at 24.1 GHz with the LO source terminated and no
+LO swing, so that the quad sits half on at its bias.
+
+.. list-table:: Extracted core, compression, two-tone and match
+   :header-rows: 1
+
+   * - corner
+     - p1db_dbm
+     - vce_max_v
+     - iip3_dbm
+     - im3_slope
+     - rf_rl_db
+   * - tt
+     - -9.45
+     - 0.977
+     - -0.79
+     - 2.96
+     - 11.66
+   * - tt_cold
+     - -10.34
+     - 1.035
+     - -1.99
+     - 2.97
+     - 11.91
+   * - tt_hot
+     - -8.41
+     - 0.894
+     - 0.82
+     - 3.08
+     - 11.36
+   * - slow_cold
+     - -9.98
+     - 1.079
+     - -1.80
+     - 3.04
+     - 11.32
+   * - slow_hot
+     - -8.02
+     - 1.032
+     - 0.95
+     - 3.03
+     - 10.90
+   * - fast_cold
+     - -10.92
+     - 1.011
+     - -4.36
+     - 2.84
+     - 12.47
+   * - fast_hot
+     - -8.77
+     - 0.818
+     - 0.03
+     - 3.03
+     - 11.78
+   * - limit
+     - at least -12
+     - at most 1.2
+     - at least 0 (stretch)
+     -
+     - at least 10 (stretch)
+
+Both binding rows of the compression bench hold at every corner. P1dB has
+1.08 dB of margin at fast_cold, and the highest V_CE, 1.079 V in the quad
+at slow_cold and -9 dBm, has 0.12 V of margin. At every corner the
+highest V_CE is that of a quad device at -9 dBm. The pair's highest V_CE
+is 0.93 V at slow_hot. The first cut needed no change of bias or sizes.
+
+Gain and P1dB trade as the architecture's section First cut says. The
+gain corner is slow_hot (11.30 dB) with fast_hot next (11.40 dB), where
+P1dB is -8.0 and -8.8 dBm. The P1dB corner is fast_cold (-10.92 dBm),
+where the gain is 13.11 dB. The sum of gain in dB and P1dB in dBm lies
+between 2.2 at fast_cold and 3.3 at slow_hot.
+
+The stretch row iip3 is missed at four corners, by up to 4.4 dB at
+fast_cold, and is listed as a miss in the pending list. IIP3 lies only
+6.6 to 9.2 dB above P1dB, where a purely cubic nonlinearity would put it
+9.6 dB above, and at fast_cold the IM3 slope of 2.84 shows higher orders
+already at -30 dBm. The return loss is met at every corner, with 0.90 dB
+of margin at slow_hot.
 
 Against the first cut of commit ``ac63e67``, with one transistor a side of
 the pair, a tail of 68 fingers of 5 um and the 50 ns benches, the gain at
@@ -334,6 +428,60 @@ it is held against a sine of known amplitude in the DFT tests.
 
 The gain reads 0.8 dB under the small-signal estimate, which leaves out the
 quad's finite switching time at 0 dBm of LO.
+
+The figures of the compression, two-tone and match benches are each held
+once against a second simulation or a hand calculation, in the table below.
+The bench's figures are those of the table above. The second runs are
+``doc/runs/p1db_sweep.sh -10.5 -8.5`` and ``doc/runs/vce_probe.sh
+slow_cold -9 xq5`` on the run folder of a ``signoff sim
+signoff/mixer.toml compression --samples 0`` on the extracted core, made
+with the compression deck and post script as commit ``0d99f4c`` holds them,
+and ``doc/runs/iip3_levels.sh 5`` on the run folder of the timed run of
+commit ``5f20d3c``. The match figure is that of the same timed run.
+
+.. list-table:: Compression, two-tone and match, second figures at one point
+   :header-rows: 1
+
+   * - figure
+     - second figure
+     - second
+     - bench
+   * - p1db_dbm at tt
+     - single-tone sweep of 0.25 dB steps from -10.5 to -8.5 dBm, with
+       the same -40 dBm reference
+     - -9.427 dBm
+     - -9.451 dBm
+   * - vce_max_v at slow_cold
+     - xq5's v(ifn) - v(c2) at -9 dBm over ngspice's own 40001 time
+       points, peak at 41.649 ns
+     - 1.0783 V
+     - 1.0786 V
+   * - iip3_dbm at tt
+     - the bench at -35 and -30 dBm, IIP3 from the first level
+     - -0.748 dBm
+     - -0.792 dBm
+   * - iip3_dbm at tt
+     - by hand from the bench's lines at -30 dBm on the lower side,
+       -30 + (-25.202 + 83.619) / 2
+     - -0.792 dBm
+     - -0.792 dBm
+   * - rf_rl_db at tt
+     - by hand, 50 ohm in parallel with the simulated 72.46 fF on each
+       side, against 100 ohm differential, Gamma = (1 - y) / (1 + y) with
+       y = 1 + j 0.549
+     - 11.55 dB
+     - 11.66 dB
+
+The finer sweep reads P1dB 0.023 dB above the bench, within the 0.3 dB
+that the issue sets. The raw peak of V_CE sits 0.3 mV under the bench,
+whose figure comes from the waveform resampled to third order. At the
+lower pair of levels the IIP3 reads 0.044 dB higher, and its IM3 slope is
+3.03. On the upper side, and at -25 dBm, the hand relation gives -0.76 to
+-0.63 dBm, so the lower side at the lower level is the worst.
+The return loss by hand is 0.11 dB under the bench, because the bench's
+input resistance of 48.55 ohm a side holds the base's conductance beside
+the 49.9 ohm termination. With 48.55 ohm the hand figure equals the
+bench's, and a capacitance twice as large would read 6.36 dB.
 
 Mismatch
 --------

@@ -17,20 +17,25 @@ Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs the
 machine's sign-off command `signoff`, which judges DRC, LVS, extraction and
 every row of the specification on the extracted netlist. Only a last line of
 `SIGNOFF PASS` from `signoff run signoff/mixer.toml` is signed off. `SIGNOFF
-OPEN` means that everything that failed is listed in `signoff/pending`.
+OPEN` means that everything that failed is listed in `signoff/pending`. The
+rows of that list whose key starts with `gonmix:` are the project's own.
+They name the parts of the specification that are not built yet and the
+misses of our own cases, which signoff does not judge, so signoff can pass
+while they stand. No release is cut while the list holds a row.
 
 ## Commands
 
 | command | what it does | time on 2 cores |
 |---|---|---|
 | `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 14 s |
-| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 76 s |
-| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 9 min |
-| `make reference` | outside CI: conv and idle at every corner and two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 578 s with `JOBS=4` on 4 cores |
+| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 82 s |
+| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 42 min |
+| `make reference` | outside CI: conv, idle, compression and twotone at every corner and two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 53 min with `JOBS=6` on 6 cores |
 
 CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
-calls `make check`. The times above come from the run that the document
-titled "CI budget" gives, with the time of each stage.
+calls `make check`. The times above come from the runs that the document
+titled "CI budget" gives, with the time of each stage. The timed run and
+the reference run shared the machine, each on cores of its own.
 
 The build writes both views of a cell in `build/` first and copies the
 netlist to `cells/` only after the layout has been drawn, so a size that
