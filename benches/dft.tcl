@@ -382,6 +382,25 @@ proc ::gonmix::dft::comb_gains {kept frf flo} {
     return $gains
 }
 
+# The first point where the gain has fallen by depth dB from that at the
+# first point, linear in dB between the two points that straddle it.
+# Returns {point bound}, bound 1 when no point falls that far.
+proc ::gonmix::dft::first_drop {points gains depth} {
+    set reference [lindex $gains 0]
+    set previous_point {}
+    set previous_drop {}
+    foreach point $points gain $gains {
+        set drop [expr {$reference - $gain}]
+        if {$drop >= $depth} {
+            set fraction [expr {($depth - $previous_drop) / ($drop - $previous_drop)}]
+            return [list [expr {$previous_point + $fraction * ($point - $previous_point)}] 0]
+        }
+        set previous_point $point
+        set previous_drop $drop
+    }
+    return [list [lindex $points end] 1]
+}
+
 # The first IF where the gain is 3 dB under that of the first line. Between
 # the two lines that straddle it, the drop in dB is taken as linear in f,
 # which for a single pole is nearer than linear in log f. Returns
@@ -393,19 +412,13 @@ proc ::gonmix::dft::if_bandwidth {gains} {
     if {[llength $gains] < 4} {
         fail "too few comb lines for a bandwidth: [expr {[llength $gains] / 2}]"
     }
-    set reference [lindex $gains 1]
-    set previous_frequency {}
-    set previous_drop {}
+    set frequencies {}
+    set values {}
     foreach {frequency gain} $gains {
-        set drop [expr {$reference - $gain}]
-        if {$drop >= 3} {
-            set fraction [expr {(3 - $previous_drop) / ($drop - $previous_drop)}]
-            return [list [expr {$previous_frequency + $fraction * ($frequency - $previous_frequency)}] 0]
-        }
-        set previous_frequency $frequency
-        set previous_drop $drop
+        lappend frequencies $frequency
+        lappend values $gain
     }
-    return [list $previous_frequency 1]
+    return [first_drop $frequencies $values 3]
 }
 
 proc ::gonmix::dft::lo_leak_dbm {kept flo rload} {
@@ -517,19 +530,7 @@ proc ::gonmix::dft::p1db {levels gains} {
     }
     check_levels compression $levels
 
-    set reference [lindex $gains 0]
-    set previous_level {}
-    set previous_drop {}
-    foreach level $levels gain $gains {
-        set drop [expr {$reference - $gain}]
-        if {$drop >= 1} {
-            set fraction [expr {(1 - $previous_drop) / ($drop - $previous_drop)}]
-            return [list [expr {$previous_level + $fraction * ($level - $previous_level)}] 0]
-        }
-        set previous_level $level
-        set previous_drop $drop
-    }
-    return [list [lindex $levels end] 1]
+    return [first_drop $levels $gains 1]
 }
 
 # A level as part of a figure's name, -11.75 as m11p75
