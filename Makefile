@@ -56,7 +56,7 @@ check: build
 # non-zero when a row is missed, which is no concern here. The comparison
 # fails on any figure missing or beyond its bound.
 JOBS ?= 2
-REFERENCE_BENCHES = conv idle compression twotone
+REFERENCE_BENCHES = conv idle compression twotone match
 reference: build
 	rm -rf build/reference
 	tclsh benches/reference.tcl decks build/reference/decks

@@ -59,7 +59,8 @@ set original = $curplot
 linearize v(ifp)
 let vif = interpolate({$original}.v(ifp)) - interpolate({$original}.v(ifn))
 let vrf = interpolate({$original}.v(rfp)) - interpolate({$original}.v(rfn))
+let vemf = interpolate({$original}.v(srfp8)) - interpolate({$original}.v(srfn8))
 set wr_singlescale
 set wr_vecnames
-wrdata conv.dat vif vrf
+wrdata conv.dat vif vrf vemf
 .endc

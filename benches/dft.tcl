@@ -11,7 +11,9 @@ namespace eval ::gonmix::dft {
     # off with trap at 1 ps, so twotone takes gear at 0.5 ps as well. They
     # also follow the self-heating of the npn13G2, whose thermal time
     # constant is about 5 ns, so twotone settles for 20 ns (CI budget,
-    # section Levers).
+    # section Levers). match reads the phase of the input current, which
+    # trap at 2 ps puts 0.06 dB of return loss off, and 10 ns is the
+    # shortest record that holds whole periods of both 24.1 and 24.0 GHz.
     variable benches {
         conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
         idle {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}
@@ -19,6 +21,7 @@ namespace eval ::gonmix::dft {
             levels {-40 -12 -11 -10 -9 -8}}
         twotone {settle 20e-9 record 40e-9 step 0.5e-12 maximum_step 0.5e-12 method gear
             levels {-30 -25}}
+        match {settle 3e-9 record 10e-9 step 0.5e-12 maximum_step 1e-12 method trap}
     }
 
     # Levels are RF tones in dBm available from 100 ohm differential, one
@@ -26,9 +29,12 @@ namespace eval ::gonmix::dft {
     # and its first level is the small-signal reference.
     variable leveled {compression twotone}
 
-    # Top of the V_CE sweep, 3 dB above the specified P1dB (architecture,
-    # section Specification)
-    variable vce_top -9
+    # The source EMF of each compression step must give the step's level
+    # within this fraction.
+    variable source_tolerance 1e-3
+
+    # Outputs of the cell, on which the quad's collectors sit
+    variable if_ports {ifp ifn}
 
     # Second tone of twotone above the first at frf
     variable twotone_spacing 25e6
@@ -298,9 +304,10 @@ proc ::gonmix::dft::table {samples} {
     return [dict get $tables $samples]
 }
 
-# Peak amplitude of the real sine at frequency in the kept column name,
-# 2/N |sum x_n exp(-j 2 pi k n / N)| with k the frequency's bin.
-proc ::gonmix::dft::amplitude {kept name frequency} {
+# Phasor of the real sine at frequency in the kept column name,
+# 2/N sum x_n exp(-j 2 pi k n / N) with k the frequency's bin, as {real
+# imaginary}. Its modulus is the sine's peak amplitude.
+proc ::gonmix::dft::phasor {kept name frequency} {
     set values [column $kept $name]
     set samples [dict get $kept samples]
     set record [expr {$samples * [dict get $kept dt]}]
@@ -329,21 +336,32 @@ proc ::gonmix::dft::amplitude {kept name frequency} {
             incr index -$samples
         }
     }
-    return [expr {2.0 / $samples * hypot($real, $imaginary)}]
+    return [list [expr {2.0 / $samples * $real}] [expr {2.0 / $samples * $imaginary}]]
+}
+
+proc ::gonmix::dft::amplitude {kept name frequency} {
+    lassign [phasor $kept $name $frequency] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 # An input line, or an IM3 line, must stand above the numerical floor of
 # its column. A missing RF line would otherwise read as a gain near 300 dB.
-proc ::gonmix::dft::input_line {kept name frequency} {
-    set amplitude [amplitude $kept $name $frequency]
+proc ::gonmix::dft::input_phasor {kept name frequency {unit V}} {
+    set line [phasor $kept $name $frequency]
+    set amplitude [expr {hypot([lindex $line 0], [lindex $line 1])}]
     set peak 0.0
     foreach x [column $kept $name] {
         set peak [expr {max($peak, abs($x))}]
     }
     if {!($amplitude > 1e-6 * $peak)} {
-        fail "no line at [format %.9g $frequency] Hz in $name: [format %.3g $amplitude] V against a peak of [format %.3g $peak] V"
+        fail "no line at [format %.9g $frequency] Hz in $name: [format %.3g $amplitude] $unit against a peak of [format %.3g $peak] $unit"
     }
-    return $amplitude
+    return $line
+}
+
+proc ::gonmix::dft::input_line {kept name frequency} {
+    lassign [input_phasor $kept $name $frequency] real imaginary
+    return [expr {hypot($real, $imaginary)}]
 }
 
 proc ::gonmix::dft::mean {kept name} {
@@ -368,6 +386,21 @@ proc ::gonmix::dft::gain_db {kept frf flo} {
     set output [amplitude $kept vif [expr {$frf - $flo}]]
     set input [input_line $kept vrf $frf]
     return [decibels [expr {$output / $input}]]
+}
+
+# Transducer gain, the IF power into the load resistor over the RF power
+# available from the source, whose EMF is the column vemf. The source is
+# rsource a side, so 2 rsource differential, and its available power is
+# E^2 / (8 rsource).
+proc ::gonmix::dft::power_gain_db {kept frf flo rsource rload} {
+    foreach {name value} [list source $rsource load $rload] {
+        if {!($value > 0)} {
+            fail "the $name resistance of $value ohm is not positive"
+        }
+    }
+    set output [amplitude $kept vif [expr {$frf - $flo}]]
+    set emf [input_line $kept vemf $frf]
+    return [expr {[decibels [expr {$output / $emf}]] + 10 * log10(8.0 * $rsource / $rload)}]
 }
 
 # The gain of each comb line over its own RF line, as {if_hz gain_db ...}
@@ -445,7 +478,7 @@ proc ::gonmix::dft::idd_ma {kept} {
 
 # Compression
 
-# Every npn13G2 of a cell netlist as {instance collector emitter}
+# Every npn13G2 of a cell netlist as {instance collector base emitter}
 proc ::gonmix::dft::npn_devices {path} {
     if {![file readable $path]} {
         fail "no cell netlist $path"
@@ -478,8 +511,7 @@ proc ::gonmix::dft::npn_devices {path} {
         if {[llength $nodes] != 4} {
             fail "$path: [lindex $words 0] is an npn13G2 on [llength $nodes] nodes, not collector, base, emitter and substrate"
         }
-        lassign $nodes collector base emitter
-        lappend devices [list [lindex $words 0] [string tolower $collector] [string tolower $emitter]]
+        lappend devices [list [lindex $words 0] {*}[lmap node [lrange $nodes 0 2] {string tolower $node}]]
     }
     if {[llength $devices] == 0} {
         fail "$path holds no npn13G2"
@@ -487,29 +519,87 @@ proc ::gonmix::dft::npn_devices {path} {
     return $devices
 }
 
-# The highest V_CE in one step's kept record, as {volts instance}. Each
-# device reads the column vce_COLLECTOR_EMITTER, which devices on the same
-# nets share.
-proc ::gonmix::dft::vce_peak {kept devices} {
-    set peaks {}
-    set best {}
+# The quad, the devices whose collector is an IF output
+proc ::gonmix::dft::quad_devices {devices} {
+    variable if_ports
+    set quad {}
     foreach device $devices {
-        lassign $device name collector emitter
-        set column vce_${collector}_$emitter
-        if {![dict exists $peaks $column]} {
-            dict set peaks $column [tcl::mathfunc::max {*}[column $kept $column]]
-        }
-        set peak [dict get $peaks $column]
-        if {$best eq {} || $peak > [lindex $best 0]} {
-            set best [list $peak $name]
+        if {[lindex $device 1] in $if_ports} {
+            lappend quad $device
         }
     }
+    if {[llength $quad] == 0} {
+        fail "no npn13G2 has its collector on [join $if_ports { or }]"
+    }
+    return $quad
+}
+
+# The column of one device's voltage, vce_COLLECTOR_EMITTER or
+# vbc_BASE_COLLECTOR, which devices on the same nets share
+proc ::gonmix::dft::voltage_column {device voltage} {
+    lassign $device name collector base emitter
+    switch -- $voltage {
+        vce {return vce_${collector}_$emitter}
+        vbc {return vbc_${base}_$collector}
+    }
+    fail "no voltage $voltage: vce or vbc"
+}
+
+# Every vce_ column must belong to a device and every vbc_ column to a
+# quad device, so that a deck written for another cell fails.
+proc ::gonmix::dft::check_voltage_columns {kept devices quad} {
+    set owned {}
+    foreach device $devices {
+        dict set owned [voltage_column $device vce] 1
+    }
+    foreach device $quad {
+        dict set owned [voltage_column $device vbc] 1
+    }
     dict for {name values} [dict get $kept column] {
-        if {[string match vce_* $name] && ![dict exists $peaks $name]} {
+        if {[string match vce_* $name] && ![dict exists $owned $name]} {
             fail "column $name belongs to no npn13G2 of the cell"
+        }
+        if {[string match vbc_* $name] && ![dict exists $owned $name]} {
+            fail "column $name belongs to no quad device of the cell"
+        }
+    }
+}
+
+# The greatest or least of one voltage over the devices in one step's
+# kept record, as {volts instance}
+proc ::gonmix::dft::extreme {kept devices voltage sense} {
+    if {$sense ni {greatest least}} {
+        fail "no sense $sense: greatest or least"
+    }
+    set best {}
+    foreach device $devices {
+        set values [column $kept [voltage_column $device $voltage]]
+        if {$sense eq "greatest"} {
+            set volts [tcl::mathfunc::max {*}$values]
+            set better [expr {$best eq {} || $volts > [lindex $best 0]}]
+        } else {
+            set volts [tcl::mathfunc::min {*}$values]
+            set better [expr {$best eq {} || $volts < [lindex $best 0]}]
+        }
+        if {$better} {
+            set best [list $volts [lindex $device 0]]
         }
     }
     return $best
+}
+
+# The source EMF of one step against its level, from the column vemf
+proc ::gonmix::dft::check_source {kept frf level rsource} {
+    variable source_tolerance
+    if {!($rsource > 0)} {
+        fail "the source resistance of $rsource ohm is not positive"
+    }
+    set expected [expr {sqrt(8e-3 * 10 ** ($level / 10.0) * 2 * $rsource)}]
+    set emf [input_line $kept vemf $frf]
+    if {abs($emf / $expected - 1) > $source_tolerance} {
+        fail [format "the source EMF at %g dBm is %.6g V, where the level gives %.6g V" $level $emf $expected]
+    }
+    return $emf
 }
 
 # The level at which the gain has fallen by 1 dB from that at the first
@@ -538,15 +628,19 @@ proc ::gonmix::dft::level_name {level} {
     return [string map {- m . p} [format %g $level]]
 }
 
-proc ::gonmix::dft::compression {folder entry frf flo devices} {
-    variable vce_top
+proc ::gonmix::dft::step_name {step} {
+    return [expr {$step eq "lo_alone" ? "LO alone" : "$step dBm"}]
+}
+
+# P1dB is taken on the transducer gain, which refers the IF to the power
+# available from the source, so that the compression of the pin voltage
+# counts. V_CE and V_BC are read over the LO alone and every level.
+proc ::gonmix::dft::compression {folder entry frf flo rsource rload devices} {
     set levels [dict get $entry levels]
     set record [dict get $entry record]
     set stop [expr {[dict get $entry settle] + $record}]
-    if {[lsearch -exact -real $levels $vce_top] < 0} {
-        fail "the levels hold no step at $vce_top dBm, the top of the V_CE sweep"
-    }
     coherent $record [list $frf $flo [expr {$frf - $flo}]]
+    set quad [quad_devices $devices]
 
     # the LO alone, then one step a level
     set steps [concat lo_alone $levels]
@@ -555,20 +649,25 @@ proc ::gonmix::dft::compression {folder entry frf flo devices} {
         fail "$extra: more steps than the [llength $steps] of the table"
     }
     set gains {}
-    set highest {}
+    set extremes {}
     set index 0
     foreach step $steps {
         incr index
         set kept [window [read_waveform [file join $folder compression_$index.dat]] $record $stop]
+        check_voltage_columns $kept $devices $quad
         if {$step ne "lo_alone"} {
-            set gain [gain_db $kept $frf $flo]
+            check_source $kept $frf $step $rsource
+            set gain [power_gain_db $kept $frf $flo $rsource $rload]
             lappend gains $gain
-            puts [format "gain_db_at_%s = %.6g" [level_name $step] $gain]
+            puts [format "power_gain_db_at_%s = %.6g" [level_name $step] $gain]
         }
-        if {$step eq "lo_alone" || $step <= $vce_top} {
-            lassign [vce_peak $kept $devices] volts device
-            if {$highest eq {} || $volts > [lindex $highest 0]} {
-                set highest [list $volts $device $step]
+        foreach {figure group voltage sense} [list vce_max_v $devices vce greatest \
+                vce_min_v $quad vce least vbc_max_v $quad vbc greatest] {
+            lassign [extreme $kept $group $voltage $sense] volts device
+            if {![dict exists $extremes $figure]
+                    || ($sense eq "greatest" && $volts > [lindex [dict get $extremes $figure] 0])
+                    || ($sense eq "least" && $volts < [lindex [dict get $extremes $figure] 0])} {
+                dict set extremes $figure [list $volts $device $step]
             }
         }
     }
@@ -576,11 +675,13 @@ proc ::gonmix::dft::compression {folder entry frf flo devices} {
     lassign [p1db $levels $gains] level bound
     puts [format "p1db_dbm = %.6g" $level]
     if {$bound} {
-        puts [format "note: p1db_dbm is a lower bound, the gain at the top step (%g dBm) has fallen by less than 1 dB" $level]
+        puts [format "note: p1db_dbm is a lower bound, the power gain at the top step (%g dBm) has fallen by less than 1 dB" $level]
     }
-    lassign $highest volts device step
-    puts [format "vce_max_v = %.6g" $volts]
-    puts "note: vce_max_v in $device at step [expr {$step eq "lo_alone" ? "LO alone" : "$step dBm"}]"
+    dict for {figure extreme} $extremes {
+        lassign $extreme volts device step
+        puts [format "%s = %.6g" $figure $volts]
+        puts "note: $figure in $device at step [step_name $step]"
+    }
     return 1
 }
 
@@ -672,33 +773,19 @@ proc ::gonmix::dft::twotone {folder entry frf flo} {
 
 # Match
 
-# The differential input impedance at frf from the match deck's table,
-# against the reference impedance. Returns a dict of the return loss and
-# of the resistance and capacitance in parallel on each side.
-proc ::gonmix::dft::return_loss {table frequency reference} {
+# The differential input impedance at frequency from the phasors {real
+# imaginary} of the pin voltage and of the current into the pins, against
+# the reference impedance. Returns a dict of the return loss and of the
+# resistance and capacitance in parallel on each side.
+proc ::gonmix::dft::return_loss {voltage current frequency reference} {
     if {!($reference > 0)} {
         fail "the reference impedance of $reference ohm is not positive"
     }
-    foreach name {vd_re vd_im id_re id_im} {
-        if {![dict exists $table $name]} {
-            fail "no column $name in the match table"
-        }
+    if {!($frequency > 0)} {
+        fail "[format %.9g $frequency] Hz is no frequency"
     }
-    set row -1
-    set index 0
-    foreach candidate [dict get $table frequency] {
-        if {abs($candidate - $frequency) <= 1e-9 * $frequency} {
-            set row $index
-            break
-        }
-        incr index
-    }
-    if {$row < 0} {
-        fail "no point at [format %.9g $frequency] Hz in the match table"
-    }
-    foreach name {vd_re vd_im id_re id_im} {
-        set $name [lindex [dict get $table $name] $row]
-    }
+    lassign $voltage vd_re vd_im
+    lassign $current id_re id_im
 
     # Z = V / I
     set magnitude [expr {$id_re ** 2 + $id_im ** 2}]
@@ -752,18 +839,7 @@ proc ::gonmix::dft::report {name script} {
 # The entry, where given, stands in for the bench's entry of the table.
 proc ::gonmix::dft::post {bench folder {entry {}}} {
     variable cell_netlist
-    if {$bench eq "match"} {
-        if {$entry ne {}} {
-            fail "match is an AC analysis and has no record"
-        }
-        set table [read_waveform [file join $folder match.dat] frequency]
-        set figures [return_loss $table [parameter frf] [expr {2 * [parameter rsource]}]]
-        puts [format "rf_rl_db = %.6g" [dict get $figures rf_rl_db]]
-        puts [format "rin_side_ohm = %.6g" [dict get $figures rin_side_ohm]]
-        puts [format "cin_side_ff = %.6g" [dict get $figures cin_side_ff]]
-        return 1
-    }
-    if {$bench ni {conv idle compression twotone}} {
+    if {$bench ni {conv idle compression twotone match}} {
         fail "no bench $bench: conv, idle, compression, twotone or match"
     }
     if {$entry eq {}} {
@@ -775,7 +851,8 @@ proc ::gonmix::dft::post {bench folder {entry {}}} {
     set stop [expr {[dict get $entry settle] + $record}]
 
     if {$bench eq "compression"} {
-        return [compression $folder $entry [parameter frf] [parameter flo] [npn_devices $cell_netlist]]
+        return [compression $folder $entry [parameter frf] [parameter flo] [parameter rsource] \
+            [parameter rload_diff] [npn_devices $cell_netlist]]
     }
     if {$bench eq "twotone"} {
         return [twotone $folder $entry [parameter frf] [parameter flo]]
@@ -786,6 +863,9 @@ proc ::gonmix::dft::post {bench folder {entry {}}} {
         coherent $record [conv_tones $frf $flo]
         set kept [window [read_waveform [file join $folder conv.dat]] $record $stop]
         set passed [report gain_db {gain_db $kept $frf $flo}]
+        set passed [expr {[report power_gain_db {
+            power_gain_db $kept $frf $flo [parameter rsource] [parameter rload_diff]
+        }] && $passed}]
         if {[catch {if_bandwidth [comb_gains $kept $frf $flo]} result]} {
             puts stderr "dft: if_bw_ghz: $result"
             return 0
@@ -796,6 +876,18 @@ proc ::gonmix::dft::post {bench folder {entry {}}} {
             puts [format "note: if_bw_ghz is a lower bound, the gain at the top line (%g GHz) is still within 3 dB" [expr {$bandwidth / 1e9}]]
         }
         return $passed
+    }
+    if {$bench eq "match"} {
+        set frf [parameter frf]
+        set flo [parameter flo]
+        coherent $record [list $frf $flo [expr {$frf - $flo}]]
+        set kept [window [read_waveform [file join $folder match.dat]] $record $stop]
+        set figures [return_loss [input_phasor $kept vd $frf] [input_phasor $kept id $frf A] \
+            $frf [expr {2 * [parameter rsource]}]]
+        foreach name {rf_rl_db rin_side_ohm cin_side_ff} {
+            puts [format "%s = %.6g" $name [dict get $figures $name]]
+        }
+        return 1
     }
 
     set flo [parameter flo]

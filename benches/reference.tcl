@@ -3,27 +3,33 @@ package require Tcl 8.6
 namespace eval ::gonmix::reference {
     # Bench, figure and the most that the fast bench may read away from
     # the reference run. The compression pair is asked for by the design
-    # review, case U2.
+    # review, case U2, and the quad's saturation figures take the bound of
+    # vce_max_v.
     variable bounds {
         conv gain_db 0.03
         conv if_bw_ghz 0.03
+        conv power_gain_db 0.03
         idle idd_ma 0.001
         idle lo_leak_dbm 0.2
         compression p1db_dbm 0.05
         compression vce_max_v 0.002
+        compression vce_min_v 0.002
+        compression vbc_max_v 0.002
         twotone iip3_dbm 0.1
+        match rf_rl_db 0.05
     }
 
     # Places of each bench
     # Every corner of the specification, and for conv and idle two mismatch
     # samples at tt, the fewest that signoff sim runs. No mismatch row reads
-    # compression or twotone, and the reference run adds none.
+    # compression, twotone or match, and the reference run adds none.
     variable corners {tt tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot}
     variable places [dict create \
         conv [concat $corners tt_sample_1 tt_sample_2] \
         idle [concat $corners tt_sample_1 tt_sample_2] \
         compression $corners \
-        twotone $corners]
+        twotone $corners \
+        match $corners]
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 

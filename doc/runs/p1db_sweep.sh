@@ -1,8 +1,7 @@
 #!/bin/bash
 # P1dB of the compression bench at tt against a finer sweep: the bench's
 # deck on the extracted core again, with the table's small-signal level and
-# then steps of 0.25 dB from FROM to TO dBm. The span must hold the top of
-# the V_CE sweep, which the post script reads. Run from the project's root
+# then steps of 0.25 dB from FROM to TO dBm. Run from the project's root
 # after a whole signoff run, or with SOURCE set to the --out folder of
 # `signoff sim signoff/mixer.toml compression --corner tt --samples 0`.
 # Usage: bash doc/runs/p1db_sweep.sh FROM TO
@@ -30,9 +29,7 @@ foreach value [list $from $to] {
 }
 set table [dict get [::gonmix::dft::record_of compression] levels]
 set reference [lindex $table 0]
-set top $::gonmix::dft::vce_top
 set steps [expr {($to - $from) / 0.25}]
-set offset [expr {($top - $from) / 0.25}]
 if {!($from > $reference)} {
     puts stderr "p1db_sweep: the span starts at $from dBm, not above the small-signal level of $reference dBm"
     exit 1
@@ -43,10 +40,6 @@ if {!($to > $from)} {
 }
 if {abs($steps - round($steps)) > 1e-9} {
     puts stderr "p1db_sweep: the span from $from to $to dBm is no whole number of 0.25 dB steps"
-    exit 1
-}
-if {$from > $top || $to < $top || abs($offset - round($offset)) > 1e-9} {
-    puts stderr "p1db_sweep: the span from $from to $to dBm holds no step at $top dBm, the top of the V_CE sweep"
     exit 1
 }
 

@@ -12,6 +12,17 @@ figure() {
     echo $values
 }
 
+# The first value of a parameter line of a deck
+parameter() {
+    local value
+    value=$(sed -n "s/^\.param $1=//p" $2 | head -1)
+    if ! [[ $value =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]]; then
+        echo "$study: $2 holds no number of parameter $1" >&2
+        return 1
+    fi
+    echo $value
+}
+
 # The bench's run
 check_bench() {
     local file
@@ -52,15 +63,21 @@ run_ngspice() {
     fi
 }
 
-# The post script with other levels in the bench's record
+# The post script, with other levels in the bench's record where given
 run_post() {
-    local name=$1 levels=$2 frf flo
-    frf=$(sed -n 's/^\.param frf=//p' $bench/run.sp | head -1)
-    flo=$(sed -n 's/^\.param flo=//p' $bench/run.sp | head -1)
-    if ! SIGNOFF_DIR=$out SIGNOFF_FRF=$frf SIGNOFF_FLO=$flo tclsh /dev/stdin $name $out "$levels" > $out/post.log 2>&1 <<'EOF'
+    local name=$1 levels=${2:-} frf flo rsource rload
+    frf=$(parameter frf $bench/run.sp)
+    flo=$(parameter flo $bench/run.sp)
+    rsource=$(parameter rsource $bench/run.sp)
+    rload=$(parameter rload_diff $bench/run.sp)
+    if ! SIGNOFF_DIR=$out SIGNOFF_FRF=$frf SIGNOFF_FLO=$flo SIGNOFF_RSOURCE=$rsource SIGNOFF_RLOAD_DIFF=$rload \
+            tclsh /dev/stdin $name $out "$levels" > $out/post.log 2>&1 <<'EOF'
 source benches/dft.tcl
 lassign $argv bench folder levels
-set entry [dict replace [::gonmix::dft::record_of $bench] levels $levels]
+set entry [::gonmix::dft::record_of $bench]
+if {$levels ne ""} {
+    dict set entry levels $levels
+}
 exit [expr {![::gonmix::dft::post $bench $folder $entry]}]
 EOF
     then

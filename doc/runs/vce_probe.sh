@@ -3,9 +3,9 @@
 # the bench's deck on the extracted core at one corner, whose collector and
 # emitter voltages are read at ngspice's own time points over the bench's
 # record, where the bench reads them resampled. LEVEL is lo_alone or a
-# level of the table up to the top of the V_CE sweep. Run from the
-# project's root after a whole signoff run, or with SOURCE set to the
-# --out folder of `signoff sim signoff/mixer.toml compression --samples 0`.
+# level of the table. Run from the project's root after a whole signoff
+# run, or with SOURCE set to the --out folder of
+# `signoff sim signoff/mixer.toml compression --samples 0`.
 # Usage: bash doc/runs/vce_probe.sh CORNER LEVEL DEVICE
 set -euo pipefail
 
@@ -25,13 +25,7 @@ out=build/runs/vce_probe
 nets=$(tclsh /dev/stdin "$level" "$device" <<'EOF'
 source benches/dft.tcl
 lassign $argv level device
-set table [dict get [::gonmix::dft::record_of compression] levels]
-set steps lo_alone
-foreach step $table {
-    if {$step <= $::gonmix::dft::vce_top} {
-        lappend steps $step
-    }
-}
+set steps [concat lo_alone [dict get [::gonmix::dft::record_of compression] levels]]
 if {$level ni $steps} {
     puts stderr "vce_probe: '$level' is no step of the V_CE sweep: $steps"
     exit 1
@@ -41,7 +35,7 @@ if {[catch {::gonmix::dft::npn_devices $::gonmix::dft::cell_netlist} devices]} {
     exit 1
 }
 foreach candidate $devices {
-    lassign $candidate name collector emitter
+    lassign $candidate name collector base emitter
     if {[string equal -nocase $name $device]} {
         puts "$name $collector $emitter"
         exit 0
