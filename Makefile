@@ -30,10 +30,13 @@ build:
 	done
 
 # One cell's netlist and layout from a sizes file
+# The kit's PCell library writes each preprocessed module to the temporary
+# folder under a fixed name and deletes it after loading, so two builds at
+# once on one machine break each other unless each has a folder of its own.
 view:
-	mkdir -p $(FOLDER)
+	mkdir -p $(FOLDER)/tmp
 	tclsh lib/gonmix/netlist.tcl $(SIZES) $(FOLDER)/$(CELL).spice $(CELL)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/devices.py \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$(CURDIR)/$(FOLDER)/tmp klayout -zz -r layout/devices.py \
 		-rd sizes=$(SIZES) -rd output=$(FOLDER)/devices.gds -rd table=$(FOLDER)/devices.tcl
 	cd $(FOLDER) && LAYOUT_TOP=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
 
