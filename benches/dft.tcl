@@ -12,8 +12,9 @@ namespace eval ::gonmix::dft {
     # also follow the self-heating of the npn13G2, whose thermal time
     # constant is about 5 ns, so twotone settles for 20 ns (CI budget,
     # section Levers). match reads the phase of the input current, which
-    # trap at 2 ps puts 0.06 dB of return loss off, and 10 ns is the
-    # shortest record that holds whole periods of both 24.1 and 24.0 GHz.
+    # trap at 2 ps reads 0.05 dB of return loss off (same section), and
+    # 10 ns is the shortest record that holds whole periods of both 24.1
+    # and 24.0 GHz.
     variable benches {
         conv {settle 3e-9 record 40e-9 step 0.5e-12 maximum_step 2e-12 method trap}
         idle {settle 3e-9 record 5e-9 step 0.5e-12 maximum_step 0.5e-12 method gear}

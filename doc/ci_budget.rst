@@ -8,12 +8,13 @@ cores of this machine, with an empty HOME as CI has it.
 Timed run
 ---------
 
-The run below is ``.ci/run`` on a clean clone of commit ``5f20d3c`` under
-``taskset -c 0,1``, with no locale set in its environment. It was not
-alone on the machine: ``make reference`` ran on the other six cores
-throughout, under ``taskset -c 2-7``. The run ended with SIGNOFF PASS after
-2539 s, 42.3 minutes, and make reported no error. Each stage's time is
-read from a time stamp on every line of its output.
+The run below is ``.ci/run`` on a clean clone of commit ``d1e27e6`` under
+``taskset -c 0,1``, with no locale set in its environment. No other
+timed or reference run shared the machine, but for part of its spec check
+between one and four single-threaded ngspice runs of the step study and
+the second figures of the core's page ran on cores 2 to 5. The run ended
+with SIGNOFF PASS after 2330 s, 38.8 minutes, and make reported no error.
+Each stage's time is read from a time stamp on every line of its output.
 
 .. list-table:: Stages
    :header-rows: 1
@@ -24,22 +25,23 @@ read from a time stamp on every line of its output.
    * - build
      - netlist writer, device cells in KLayout and layout in Magic, for
        mixer_core and the four range cells
-     - 14
+     - 11
    * - tests
-     - ``tclsh tests/all.tcl``, 681 cases, of which the layout tests'
+     - ``tclsh tests/all.tcl``, 773 cases, of which the layout tests'
        KLayout, Magic and make runs take most
-     - 82
+     - 85
    * - signoff
-     - ``signoff run signoff/mixer.toml``, the spec check 2442 s, with drc
-       (15 s), lvs (16 s) and pex (16 s) of the five cells alongside it
-     - 2443
+     - ``signoff run signoff/mixer.toml``, the spec check 2234 s, with drc
+       (33 s), lvs (8 s) and pex (8 s) of the five cells alongside it
+     - 2234
    * - whole run
      -
-     - 2539
+     - 2330
 
-The spec check's runs took these times on average, with both cores busy.
-They add up to 4741 s, which the two cores shared. The compression bench
-takes half of the stage.
+The spec check's runs took these times on average, with both cores busy,
+each from the time stamp of its command file to that of its post
+script's output. They add up to 4408 s, which the two cores shared. The
+compression bench takes half of the stage.
 
 .. list-table:: Spec check by bench
    :header-rows: 1
@@ -50,24 +52,29 @@ takes half of the stage.
      - seconds in all
    * - conv
      - 7
-     - 30
-     - 213
+     - 27
+     - 192
    * - compression
      - 7
-     - 336
-     - 2358
+     - 301
+     - 2105
    * - idle
      - 47
-     - 15
-     - 712
+     - 13
+     - 625
    * - twotone
      - 7
-     - 207
-     - 1454
+     - 200
+     - 1401
    * - match
      - 7
-     - under 1
-     - 4
+     - 12
+     - 84
+
+The timed run of commit ``5f20d3c``, with the match bench an AC analysis,
+took 2539 s while ``make reference`` ran on the other six cores, with
+4741 s in the spec check's runs. Its compression runs took 336 s each and
+its match runs under 1 s.
 
 The timed run before this issue, on commit ``092e3aa`` with no other run
 on the machine, took 524 s in all, with a spec check of 434 s. The same
@@ -124,25 +131,25 @@ and compression one more with the LO alone first.
      - 7
      - 2
    * - match
-     - AC at 24.1 GHz
-     -
-     -
-     -
+     - 3 ns
+     - 10 ns
+     - 1 ps
+     - trap
      - 7
-     -
+     - 1
 
 Reference run
 -------------
 
-``make reference`` runs outside CI. It runs conv, idle, compression and
-twotone at every corner and at two mismatch samples at tt, once as the
-benches stand and once with the decks that ``benches/reference.tcl``
-writes from them: gear, a 0.5 ps maximum step and a 20 ns settle before a
-40 ns record. Then it prints each figure beside the other and fails when
-one is missing or beyond its bound. Two samples are the fewest that
-``signoff sim`` runs. conv and idle are compared at the samples too, and
-compression and twotone at the corners only, since no row of theirs draws
-samples. The match bench is an AC analysis and has no record.
+``make reference`` runs outside CI. It runs conv, idle, compression,
+twotone and match at every corner and conv and idle also at two mismatch
+samples at tt, once as the benches stand and once with the decks that
+``benches/reference.tcl`` writes from them: gear, a 0.5 ps maximum step
+and a 20 ns settle before a 40 ns record. Then it prints each figure
+beside the other and fails when one is missing or beyond its bound. Two
+samples are the fewest that ``signoff sim`` runs. compression, twotone and
+match are compared at the corners only, since no row of theirs draws
+samples.
 
 .. list-table:: Bounds of the reference run
    :header-rows: 1
@@ -153,34 +160,41 @@ samples. The match bench is an AC analysis and has no record.
      - 0.03 dB
    * - if_bw_ghz
      - 0.03 GHz
+   * - power_gain_db
+     - 0.03 dB
    * - idd_ma
      - 0.001 mA
    * - lo_leak_dbm
      - 0.2 dB
    * - p1db_dbm
      - 0.05 dB
-   * - vce_max_v
+   * - vce_max_v, vce_min_v, vbc_max_v
      - 0.002 V
    * - iip3_dbm
      - 0.1 dB
+   * - rf_rl_db
+     - 0.05 dB
 
 The output below is ``make reference JOBS=6`` on a clean clone of commit
-``5f20d3c`` under ``taskset -c 2-7``, while the timed run above held cores
-0 and 1. Its benches are those of the timed run. 56 of the 57 figures are
-within their bounds. The one beyond is vce_max_v at fast_hot, which the
-bench reads 2.2 mV under the reference against a bound of 2 mV. The
-bench's 3 ns settle leaves the npn13G2's self-heating unsettled there, the
-hottest corner at the highest supply, and the same comparison against a
-10 ns reference on commit ``0d99f4c`` read 1.7 mV under. At slow_cold,
-the hbt_vce row's worst corner, the bench reads 0.4 mV over its
-reference, and the row has 0.12 V of margin. The miss stays listed in
-``signoff/pending`` as ``gonmix:miss:reference_vce_fast_hot``. A 10 ns
-compression settle would cost about 3 minutes of the budget below. The
-other largest differences are 0.0098 dB of gain at tt_cold, 0.0054 GHz of
-bandwidth, 0.0004 mA of supply current at slow_cold, 0.020 dB of leakage
-at tt_cold and 0.018 dB of P1dB at fast_hot.
+``3a1b1de`` under ``taskset -c 2-7``, with no timed run beside it. It took
+3032 s, 50.5 minutes. Its benches are those of the timed run above. 83 of
+the 87 figures are within their bounds. The four beyond are
+compression's voltages at the hot corners: vce_max_v, vce_min_v and
+vbc_max_v at fast_hot, 2.3 to 3.0 mV off, and vce_min_v at tt_hot, 2.2 mV
+off. The bench's 3 ns settle leaves the npn13G2's self-heating unsettled
+at the hot corners, and since V_CE is now read up to -8 dBm, where the
+quad dissipates most, the miss that the run of commit ``5f20d3c`` showed
+at fast_hot, 2.2 mV, has grown to 3.0 mV. At slow_cold, the hbt_vce row's
+worst corner, the bench reads 0.02 mV over its reference, and the row has
+0.09 V of margin. The misses stay listed in ``signoff/pending`` as
+``gonmix:miss:reference_vce_hot``. A 10 ns compression settle would cost
+about 3 minutes of the budget below. The other largest differences are
+0.0098 dB of gain at tt_cold, 0.0073 dB of power gain at slow_hot,
+0.0054 GHz of bandwidth, 0.0004 mA of supply current at slow_cold,
+0.020 dB of leakage at tt_cold, 0.018 dB of P1dB at fast_hot and
+0.0008 dB of return loss at slow_cold.
 
-twotone now runs gear at 0.5 ps after 20 ns, the reference's record and
+twotone runs gear at 0.5 ps after 20 ns, the reference's record and
 method, so the two read the same figures and the reference run finds no
 error of twotone's own record. The settle and step studies under Levers
 are what hold that record.
@@ -190,62 +204,92 @@ are what hold that record.
     bench       place        figure               fast    reference  difference  bound  verdict
     conv        tt           gain_db           12.3759        12.37     +0.0059   0.03  within
     conv        tt           if_bw_ghz         2.69434       2.6994     -0.0051   0.03  within
+    conv        tt           power_gain_db     -1.20712     -1.20615     -0.0010   0.03  within
     idle        tt           idd_ma            3.58555      3.58547     +0.0001  0.001  within
     idle        tt           lo_leak_dbm      -87.6281     -87.6274     -0.0007    0.2  within
-    compression tt           p1db_dbm         -9.45051     -9.45085     +0.0003   0.05  within
-    compression tt           vce_max_v        0.977007      0.97728     -0.0003  0.002  within
+    compression tt           p1db_dbm         -9.61042     -9.60908     -0.0013   0.05  within
+    compression tt           vce_max_v         1.00548      1.00629     -0.0008  0.002  within
+    compression tt           vce_min_v       0.0719281    0.0732729     -0.0013  0.002  within
+    compression tt           vbc_max_v        0.730024     0.728837     +0.0012  0.002  within
     twotone     tt           iip3_dbm        -0.791713    -0.791713     +0.0000    0.1  within
+    match       tt           rf_rl_db          11.3555      11.3553     +0.0002   0.05  within
     conv        tt_cold      gain_db           13.0556      13.0458     +0.0098   0.03  within
     conv        tt_cold      if_bw_ghz         2.70564      2.71098     -0.0053   0.03  within
+    conv        tt_cold      power_gain_db    -0.415991    -0.418906     +0.0029   0.03  within
     idle        tt_cold      idd_ma            3.58626      3.58639     -0.0001  0.001  within
     idle        tt_cold      lo_leak_dbm      -88.4807     -88.4604     -0.0203    0.2  within
-    compression tt_cold      p1db_dbm          -10.337     -10.3395     +0.0025   0.05  within
-    compression tt_cold      vce_max_v         1.03512      1.03498     +0.0001  0.002  within
+    compression tt_cold      p1db_dbm         -10.5526     -10.5531     +0.0005   0.05  within
+    compression tt_cold      vce_max_v         1.06467      1.06453     +0.0001  0.002  within
+    compression tt_cold      vce_min_v       0.0667919    0.0674286     -0.0006  0.002  within
+    compression tt_cold      vbc_max_v        0.789913     0.789389     +0.0005  0.002  within
     twotone     tt_cold      iip3_dbm         -1.98932     -1.98932     +0.0000    0.1  within
+    match       tt_cold      rf_rl_db          11.5145      11.5142     +0.0003   0.05  within
     conv        tt_hot       gain_db           11.4133      11.4063     +0.0070   0.03  within
     conv        tt_hot       if_bw_ghz         2.65121      2.65584     -0.0046   0.03  within
+    conv        tt_hot       power_gain_db      -2.3094     -2.31034     +0.0009   0.03  within
     idle        tt_hot       idd_ma            3.58511      3.58505     +0.0001  0.001  within
     idle        tt_hot       lo_leak_dbm      -86.8594     -86.8478     -0.0116    0.2  within
-    compression tt_hot       p1db_dbm          -8.4122     -8.42037     +0.0082   0.05  within
-    compression tt_hot       vce_max_v        0.894456     0.895174     -0.0007  0.002  within
+    compression tt_hot       p1db_dbm         -8.52863     -8.53652     +0.0079   0.05  within
+    compression tt_hot       vce_max_v        0.921257     0.922735     -0.0015  0.002  within
+    compression tt_hot       vce_min_v       0.0798688    0.0820645     -0.0022  0.002  beyond
+    compression tt_hot       vbc_max_v         0.63473     0.632741     +0.0020  0.002  within
     twotone     tt_hot       iip3_dbm         0.818937     0.818937     +0.0000    0.1  within
+    match       tt_hot       rf_rl_db          11.1735      11.1732     +0.0003   0.05  within
     conv        slow_cold    gain_db           13.0501      13.0435     +0.0066   0.03  within
     conv        slow_cold    if_bw_ghz         2.49548      2.49988     -0.0044   0.03  within
+    conv        slow_cold    power_gain_db     -0.28884    -0.287839     -0.0010   0.03  within
     idle        slow_cold    idd_ma            3.48237      3.48272     -0.0004  0.001  within
     idle        slow_cold    lo_leak_dbm      -85.8748     -85.8734     -0.0014    0.2  within
-    compression slow_cold    p1db_dbm         -9.97729     -9.98394     +0.0067   0.05  within
-    compression slow_cold    vce_max_v         1.07858      1.07822     +0.0004  0.002  within
+    compression slow_cold    p1db_dbm         -10.1311      -10.138     +0.0069   0.05  within
+    compression slow_cold    vce_max_v          1.1097      1.10968     +0.0000  0.002  within
+    compression slow_cold    vce_min_v        0.094675    0.0951945     -0.0005  0.002  within
+    compression slow_cold    vbc_max_v         0.77411     0.773698     +0.0004  0.002  within
     twotone     slow_cold    iip3_dbm         -1.79948     -1.79948     +0.0000    0.1  within
+    match       slow_cold    rf_rl_db          10.9675      10.9667     +0.0008   0.05  within
     conv        slow_hot     gain_db           11.2985       11.299     -0.0005   0.03  within
     conv        slow_hot     if_bw_ghz         2.46009      2.46369     -0.0036   0.03  within
+    conv        slow_hot     power_gain_db     -2.27644     -2.26914     -0.0073   0.03  within
     idle        slow_hot     idd_ma            3.44607      3.44618     -0.0001  0.001  within
     idle        slow_hot     lo_leak_dbm      -85.4921     -85.4858     -0.0063    0.2  within
-    compression slow_hot     p1db_dbm         -8.01983     -8.02149     +0.0017   0.05  within
-    compression slow_hot     vce_max_v         1.03158      1.03113     +0.0004  0.002  within
+    compression slow_hot     p1db_dbm         -8.09494     -8.09593     +0.0010   0.05  within
+    compression slow_hot     vce_max_v         1.05998      1.05989     +0.0001  0.002  within
+    compression slow_hot     vce_min_v         0.20489     0.205758     -0.0009  0.002  within
+    compression slow_hot     vbc_max_v        0.526685     0.525908     +0.0008  0.002  within
     twotone     slow_hot     iip3_dbm         0.948356     0.948356     +0.0000    0.1  within
+    match       slow_hot     rf_rl_db          10.7555       10.755     +0.0005   0.05  within
     conv        fast_cold    gain_db           13.1081       13.099     +0.0091   0.03  within
     conv        fast_cold    if_bw_ghz         2.95983       2.9652     -0.0054   0.03  within
+    conv        fast_cold    power_gain_db    -0.532221    -0.535483     +0.0033   0.03  within
     idle        fast_cold    idd_ma            3.67534      3.67549     -0.0002  0.001  within
     idle        fast_cold    lo_leak_dbm      -89.3857     -89.3959     +0.0102    0.2  within
-    compression fast_cold    p1db_dbm         -10.9169      -10.906     -0.0109   0.05  within
-    compression fast_cold    vce_max_v         1.01085      1.01058     +0.0003  0.002  within
+    compression fast_cold    p1db_dbm         -11.1755     -11.1623     -0.0132   0.05  within
+    compression fast_cold    vce_max_v         1.03782      1.03743     +0.0004  0.002  within
+    compression fast_cold    vce_min_v       0.0628084     0.063364     -0.0006  0.002  within
+    compression fast_cold    vbc_max_v        0.783475     0.783227     +0.0002  0.002  within
     twotone     fast_cold    iip3_dbm         -4.36463     -4.36463     +0.0000    0.1  within
+    match       fast_cold    rf_rl_db          12.1072      12.1064     +0.0008   0.05  within
     conv        fast_hot     gain_db           11.3966      11.3902     +0.0064   0.03  within
     conv        fast_hot     if_bw_ghz         2.89379      2.89886     -0.0051   0.03  within
+    conv        fast_hot     power_gain_db     -2.51631     -2.51718     +0.0009   0.03  within
     idle        fast_hot     idd_ma            3.66676      3.66669     +0.0001  0.001  within
     idle        fast_hot     lo_leak_dbm       -88.847     -88.8487     +0.0017    0.2  within
-    compression fast_hot     p1db_dbm         -8.76831     -8.78671     +0.0184   0.05  within
-    compression fast_hot     vce_max_v        0.818281     0.820499     -0.0022  0.002  beyond
+    compression fast_hot     p1db_dbm         -8.91476     -8.93232     +0.0176   0.05  within
+    compression fast_hot     vce_max_v        0.843518     0.846544     -0.0030  0.002  beyond
+    compression fast_hot     vce_min_v       0.0300508    0.0326697     -0.0026  0.002  beyond
+    compression fast_hot     vbc_max_v        0.670206     0.667868     +0.0023  0.002  beyond
     twotone     fast_hot     iip3_dbm        0.0342069    0.0342069     +0.0000    0.1  within
+    match       fast_hot     rf_rl_db          11.6066      11.6061     +0.0005   0.05  within
     conv        tt_sample_1  gain_db           12.3937      12.3853     +0.0084   0.03  within
     conv        tt_sample_1  if_bw_ghz         2.66716      2.67258     -0.0054   0.03  within
+    conv        tt_sample_1  power_gain_db     -1.10517     -1.10685     +0.0017   0.03  within
     idle        tt_sample_1  idd_ma            3.55509      3.55501     +0.0001  0.001  within
     idle        tt_sample_1  lo_leak_dbm        -54.54     -54.5366     -0.0034    0.2  within
     conv        tt_sample_2  gain_db           12.3848      12.3792     +0.0056   0.03  within
     conv        tt_sample_2  if_bw_ghz         2.65371      2.65833     -0.0046   0.03  within
+    conv        tt_sample_2  power_gain_db     -1.14437     -1.14337     -0.0010   0.03  within
     idle        tt_sample_2  idd_ma            3.62973      3.62964     +0.0001  0.001  within
     idle        tt_sample_2  lo_leak_dbm      -67.6591     -67.6561     -0.0030    0.2  within
-    reference: 1 of 57 figures beyond their bounds
+    reference: 4 of 87 figures beyond their bounds
 
 The mismatch statistic of the lo_leakage_mc row is compared as the
 statistic of its 40 samples, because a changed instance list changes every
@@ -421,6 +465,46 @@ reads -9.45051 dBm and 0.977007 V. That run was ``signoff sim`` of the
 deck with its tran and option lines changed, on the tree of commit
 ``0d99f4c``, with the post script's ``reference`` record of that commit.
 
+The match bench reads the phase of the input current against the pin
+voltage, which the step moves. The table below is ``bash doc/runs/steps.sh
+match tt NAME 'tran 0.5p 13n 3n STEP' METHOD`` after ``make reference
+JOBS=6`` on a clean clone of commit ``3a1b1de``, four runs at once on
+cores 2 to 7 while the timed run held cores 0 and 1. The reference column
+is that reference run's figure at tt.
+
+.. list-table:: match at tt, step and method
+   :header-rows: 1
+
+   * - method and maximum step
+     - rf_rl_db
+     - cin_side_ff
+     - seconds
+   * - trap, 2 ps
+     - 11.3085
+     - 76.30
+     - 6.4
+   * - trap, 1 ps (the bench)
+     - 11.3555
+     - 75.83
+     - 11.2
+   * - trap, 0.5 ps
+     - 11.3669
+     - 75.72
+     - 20.3
+   * - gear, 0.5 ps
+     - 11.3556
+     - 75.83
+     - 20.4
+   * - reference
+     - 11.3553
+     -
+     -
+
+Trap at 2 ps reads the return loss 0.047 dB under the reference, through
+0.5 fF of input capacitance, and 1 ps comes within 0.0002 dB, so match
+takes trap at 1 ps. Trap at 0.5 ps reads 0.011 dB above the reference,
+still well within the bound.
+
 The two-tone bench reads IM3 lines some 58 dB under the fundamentals, and
 those are more sensitive to the step and to the settle than the gain. The
 runs below are ``signoff sim`` of the two-tone deck with ``--samples 0``,
@@ -499,12 +583,13 @@ and the reference run does too for every bench.
 Budget left
 -----------
 
-The timed run took 42.3 minutes of the 45 that we budget, so 2.7 minutes
-are left, and the noise bench of a later issue needs about 2 minutes for
-seven runs of one short transient. The run shared the machine with six
-reference runs, and its tests took 82 s where the quiet run of ``092e3aa``
-took 76 s, so a quiet run is likely shorter, but we have not timed one.
-The levers below are not taken yet.
+The timed run took 38.8 minutes of the 45 that we budget, so 6.2 minutes
+are left. The transient match bench added 84 s of runs, about 0.7 minutes
+on two cores. The run before, of commit ``5f20d3c``, took 42.3 minutes
+while six reference runs shared the machine, so most of the difference
+between the two is the load beside them and not the benches. The noise
+bench of a later issue needs about 2 minutes for seven runs of one short
+transient. The levers below are not taken yet.
 
 .. list-table:: Levers on the spec check
    :header-rows: 1
@@ -521,4 +606,7 @@ The levers below are not taken yet.
        lower bound at slow_hot, tt_hot and fast_hot
      - about 2.8 minutes
 
-The noise issue must take at least one of them, or time a quiet run first.
+The noise issue can take the noise bench's 2 minutes from what is left.
+The run of commit ``5f20d3c``, with six reference runs beside it, took
+3.5 minutes longer than this one, so a timed run under such a load leaves
+less.

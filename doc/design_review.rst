@@ -3,9 +3,10 @@ Design review
 
 The architecture's design review found twelve ways in which the plan could
 fail (R1 to R12), a second review of the plan added four cases (S1 to S4),
-a review of the sizing path added five more (T1 to T5), and a review of the
+a review of the sizing path added five more (T1 to T5), a review of the
 shorter benches, the mirror's finger widths and the RF pair's units added
-nine (U1 to U9). These tables
+nine (U1 to U9), and a review of the benches against their rows added four
+(B1 to B4). These tables
 keep each of them with the fix that the project made and the test or run
 that covers it. Where the covering part is not built yet, the row names the
 part and its row in ``signoff/pending``. Each figure names the run that
@@ -32,9 +33,9 @@ Findings of the design review
        of load-resistor units fed by a mirrored share of the 100 uA
        reference, so the bias tracks I x R_L. The compression bench takes
        the highest V_CE of every npn13G2 with the LO alone and at every
-       level up to -9 dBm, and the first cut holds it under 1.2 V at every
-       corner without change, at 1.079 V at most (slow_cold, quad, -9 dBm,
-       timed run of commit ``5f20d3c`` in the CI budget).
+       level of the sweep, and the first cut holds it under 1.2 V at every
+       corner without change, at 1.110 V at most (slow_cold, quad, -8 dBm,
+       timed run of commit ``d1e27e6`` in the CI budget).
      - The hbt_vce row at the seven corners in every ``signoff run``. The
        theory test of predicted against simulated V_CE comes with the
        design by theory (``gonmix:sizing:theory``).
@@ -77,9 +78,10 @@ Findings of the design review
        signoff/mixer.toml conv idle --schematic --samples 0`` on commit
        ``b8b2f27``, in the mixer_core page, section Figures at each
        corner). On the extracted core the trade is now measured at every
-       corner: gain 11.30 dB and P1dB -8.02 dBm at slow_hot, 11.40 dB and
-       -8.77 dBm at fast_hot, 13.11 dB and -10.92 dBm at fast_cold (timed
-       run of commit ``5f20d3c`` in the CI budget). The screening corners
+       corner: gain 11.30 dB and P1dB -8.09 dBm at slow_hot, 11.40 dB and
+       -8.91 dBm at fast_hot, 13.11 dB and -11.18 dBm at fast_cold, with
+       P1dB referred to the source EMF (timed run of commit ``d1e27e6`` in
+       the CI budget). The screening corners
        tt, fast_hot, fast_cold and slow_hot with 0.3 dB of margin belong to
        the search.
      - The conversion_gain and input_p1db rows at seven corners in every
@@ -355,13 +357,13 @@ are no figures of ``mixer_core``. The later change of idle to gear at
        does not hold p1db_dbm or vce_max_v.
      - medium
      - The compression bench runs trap at 1 ps. ``make reference`` on
-       commit ``5f20d3c``, at 0.5 ps with gear after 20 ns, holds
+       commit ``3a1b1de``, at 0.5 ps with gear after 20 ns, holds
        p1db_dbm within 0.05 dB at every corner, at most 0.018 dB off, and
        vce_max_v within 0.002 V at every corner but fast_hot. There the
-       bench reads V_CE 2.2 mV under the reference, because its 3 ns
+       bench reads V_CE 3.0 mV under the reference, because its 3 ns
        settle leaves the npn13G2's self-heating unsettled (CI budget,
        section Reference run).
-     - ``make reference``, and ``gonmix:miss:reference_vce_fast_hot``.
+     - ``make reference``, and ``gonmix:miss:reference_vce_hot``.
    * - U3
      - Cubic resampling across a 3 ps step could alias into the IF lines
        or the 24 GHz lines.
@@ -440,3 +442,90 @@ are no figures of ``mixer_core``. The later change of idle to gear at
        the extracted core printed their figures in the run that the
        core's page gives.
      - ``mixer:spec:lo_leakage_mc``.
+
+Cases of the review of the benches against their rows
+-----------------------------------------------------
+
+This review read the benches, the post script and the core's figures and
+held each figure to what its row states, with schematic runs at tt on
+commit ``f2aebe4``. The figures after each fix are those of the timed run
+of commit ``d1e27e6`` and the reference run of commit ``3a1b1de`` in the
+CI budget, whose benches are the same, on the extracted core, unless the
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - resolution
+     - covered by
+   * - B1
+     - The match bench tied the LO pins to 50 ohm with no swing, so the
+       quad sat at its DC bias, where the row is taken with the LO
+       running. On the schematic at tt the bench read 17.06 dB against
+       16.46 dB with the LO running.
+     - medium
+     - Fixed. The match bench is a transient with the 0 dBm LO running
+       and one RF tone of -40 dBm, and the post script divides the pin
+       voltage by the current into the pins at 24.1 GHz over a 10 ns
+       record. Trap at 2 ps reads the return loss 0.047 dB under the
+       reference at tt, so the bench runs trap at 1 ps. The least return
+       loss is 10.76 dB at slow_hot, against 10.90 dB with the LO off in the
+       timed run of commit ``5f20d3c``.
+     - ``tests/dft.test`` (``dft-phasor-*``, ``dft-return-loss-*``,
+       ``dft-post-match-*``, ``dft-match-columns-match-deck``). ``make
+       reference`` holds rf_rl_db within 0.05 dB at every corner.
+       ``doc/runs/match_methods.sh`` holds the bench at tt against the
+       pin voltage over the source EMF in the conv run, and the deck with
+       the LO off against the former AC analysis (the core's page,
+       section Hand checks).
+   * - B2
+     - P1dB was read from the gain over the pin voltage, which itself
+       compresses by 0.063 dB at -9 dBm, so the figure read about 0.25 dB
+       optimistic.
+     - medium
+     - Fixed. The compression bench writes the source EMF, the post
+       script checks each step's EMF against its level within 0.1 % and
+       takes P1dB on the transducer gain, the IF power into the load
+       resistor over the available RF power. The worst P1dB is
+       -11.18 dBm at fast_cold, against -10.92 dBm from the pin in the timed
+       run of commit ``5f20d3c``.
+     - ``tests/dft.test`` (``dft-compression-pin-compresses``,
+       ``dft-source-*``, ``dft-power-gain-*``, ``dft-emf-matches-decks``).
+       ``doc/runs/p1db_pin.sh`` holds the bench against the pin-referred
+       P1dB plus the measured pin compression, and
+       ``doc/runs/p1db_sweep.sh`` against a finer sweep.
+   * - B3
+     - V_CE was read up to -9 dBm while the sweep and the row go to
+       -8 dBm, and the quad's saturation showed in no figure.
+     - medium
+     - Fixed. V_CE is read over the LO alone and every level. The
+       highest is 1.110 V at slow_cold, against 1.079 V up to -9 dBm in the
+       timed run of commit ``5f20d3c``.
+       The post script also prints the quad's lowest V_CE and highest
+       V_BC over the sweep, vce_min_v and vbc_max_v, which no row judges.
+       The reference run reads four of the hot corners' V_CE figures 2.2
+       to 3.0 mV off the 20 ns reference, past the 2 mV bound, because
+       the 3 ns settle leaves the npn13G2's self-heating unsettled. They
+       stand as a listed miss.
+     - ``tests/dft.test`` (``dft-compression-quad-at-top``,
+       ``dft-compression-saturation-*``, ``dft-extreme-*``,
+       ``dft-voltage-columns-*``). ``make reference`` and
+       ``gonmix:miss:reference_vce_hot``. ``doc/runs/vce_probe.sh``
+       holds the highest V_CE against ngspice's own time points.
+   * - B4
+     - The conversion gain row is a pin-to-pin voltage gain, about
+       12.4 dB at tt, while P1dB and IIP3 are in available power, so a
+       cascade built on it would land 13 dB off.
+     - medium
+     - Fixed. conv prints the transducer gain power_gain_db beside the
+       voltage gain, judged by no row, for the cascade formulas. It reads
+       -1.21 dB at tt, where the hand relation from the voltage gain, the
+       input impedance of the match bench and the source and load
+       resistances gives -1.20 dB.
+     - ``tests/dft.test`` (``dft-power-gain-*``, ``dft-post-conv*``).
+       ``make reference`` holds it within 0.03 dB. The cascade's use of it
+       comes with ``gonmix:cascade:friis``.

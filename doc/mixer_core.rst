@@ -116,8 +116,8 @@ each part of the tail, here one row of 34 fingers with the reference at its
 start and the RF bias source at its end. Devices of unequal finger width in
 a row share one gate top. Sign-off gives the core's area as 4442.3 um2
 against the 20000 um2 of the core_area row (``mixer_core.area_um2`` from
-the timed ``.ci/run`` of commit ``75b7407`` that the document titled "CI
-budget" gives). It gives no width or height. The area is that of the
+the timed ``.ci/run`` of commit ``d1e27e6`` that the document titled "CI
+budget" gives, as on commit ``75b7407``). It gives no width or height. The area is that of the
 bounding box of the GDS over all layers, which ``doc/runs/core_box.py`` in
 KLayout reads as 116.32 um x 38.19 um on commit ``75b7407``.
 
@@ -171,61 +171,77 @@ Figures at each corner
 ----------------------
 
 The figures below come from the timed ``.ci/run`` on a clean clone of
-commit ``5f20d3c`` that the document titled "CI budget" gives, which ran
+commit ``d1e27e6`` that the document titled "CI budget" gives, which ran
 the whole ``signoff run signoff/mixer.toml`` on the extracted core
 (capacitance only, the default extraction). Every binding row is met at
 every corner, and drc, lvs and pex pass. The verdict was SIGNOFF PASS.
 The pending list still holds the parts of the specification that are not
 built, which are the project's own rows and which signoff does not judge.
 The reference run of the same document holds each figure of
-conv, idle, compression and twotone to a run at a 0.5 ps step with gear,
-at every corner.
+conv, idle, compression, twotone and match to a run at a 0.5 ps step with
+gear, at every corner.
+
+gain_db is the voltage gain from the RF pins to the IF pins, which the
+conversion gain row judges. power_gain_db is the transducer gain, the IF
+power into the 2 kohm load resistor over the RF power available from the
+100 ohm source, which no row judges. The cascade formulas will take it,
+since the 100 ohm source and the 2 kohm load put the two 13 to 14 dB
+apart.
 
 .. list-table:: Extracted core, first cut
    :header-rows: 1
 
    * - corner
      - gain_db
+     - power_gain_db
      - if_bw_ghz
      - idd_ma
      - lo_leak_dbm
    * - tt
      - 12.38
+     - -1.21
      - 2.69
      - 3.586
      - -87.6
    * - tt_cold
      - 13.06
+     - -0.42
      - 2.71
      - 3.586
      - -88.5
    * - tt_hot
      - 11.41
+     - -2.31
      - 2.65
      - 3.585
      - -86.9
    * - slow_cold
      - 13.05
+     - -0.29
      - 2.50
      - 3.482
      - -85.9
    * - slow_hot
      - 11.30
+     - -2.28
      - 2.46
      - 3.446
      - -85.5
    * - fast_cold
      - 13.11
+     - -0.53
      - 2.96
      - 3.675
      - -89.4
    * - fast_hot
      - 11.40
+     - -2.52
      - 2.89
      - 3.667
      - -88.8
    * - limit
      - at least 10
+     -
      - at least 1
      - at most 4
      - at most -30
@@ -235,96 +251,140 @@ three sigma, against at most -30 dBm (see Mismatch below). Gain is the
 tight row, with 1.30 dB of margin at slow_hot.
 
 The compression bench runs the LO alone and then one 40 ns record at each
-of the RF levels -40, -12, -11, -10, -9 and -8 dBm. P1dB is interpolated
-between the two levels that straddle 1 dB of compression from the gain at
--40 dBm, and the highest V_CE is taken over every npn13G2, with the LO
-alone and at every level up to -9 dBm. V_CE is read between the device's
-collector and emitter nets of the cell over each record, so the 3 ns
-settle before it is left out. The two-tone bench drives tones at
-24.100 and 24.125 GHz at -30 and -25 dBm each, and settles for 20 ns
-before its record, since the IM3 lines follow the npn13G2's self-heating
-(CI budget, section Levers). Its IIP3 is
-P_in + (P_fund - P_IM3) / 2 at -30 dBm on the worse of the two sides, and
-im3_slope is the rise of that side's IM3 line over the rise of its
-fundamental between the two levels, 3 in the cubic region. The match
-bench is an AC analysis at 24.1 GHz with the LO source terminated and no
-LO swing, so that the quad sits half on at its bias.
+of the RF levels -40, -12, -11, -10, -9 and -8 dBm, each in dBm available
+from the source. Each record holds the source EMF beside the IF, and the
+post script refers the IF to it, so P1dB is the available power at which
+the transducer gain has fallen by 1 dB from that at -40 dBm, interpolated
+between the two levels that straddle it. The pin voltage itself
+compresses, by 0.037 dB at -9 dBm at tt, which a gain taken from the pins
+would leave out. The highest V_CE is taken over every npn13G2, with the
+LO alone and at every level of the sweep, and the lowest V_CE and the
+highest V_BC over the quad, whose collectors are the IF outputs. Each
+voltage is read between the device's nets of the cell over each record,
+so the 3 ns settle before it is left out.
 
-.. list-table:: Extracted core, compression, two-tone and match
+.. list-table:: Extracted core, compression
    :header-rows: 1
 
    * - corner
      - p1db_dbm
      - vce_max_v
+     - vce_min_v
+     - vbc_max_v
+   * - tt
+     - -9.61
+     - 1.005
+     - 0.072
+     - 0.730
+   * - tt_cold
+     - -10.55
+     - 1.065
+     - 0.067
+     - 0.790
+   * - tt_hot
+     - -8.53
+     - 0.921
+     - 0.080
+     - 0.635
+   * - slow_cold
+     - -10.13
+     - 1.110
+     - 0.095
+     - 0.774
+   * - slow_hot
+     - -8.09
+     - 1.060
+     - 0.205
+     - 0.527
+   * - fast_cold
+     - -11.18
+     - 1.038
+     - 0.063
+     - 0.783
+   * - fast_hot
+     - -8.91
+     - 0.844
+     - 0.030
+     - 0.670
+   * - limit
+     - at least -12
+     - at most 1.2
+     -
+     -
+
+Both binding rows of the compression bench hold at every corner. P1dB has
+0.82 dB of margin at fast_cold, and the highest V_CE, 1.110 V in the quad
+at slow_cold, has 0.09 V of margin. At every corner the highest V_CE is
+that of a quad device at -8 dBm, the top of the sweep. The first cut
+needed no change of bias or sizes.
+
+The quad saturates under drive. At -8 dBm its lowest V_CE lies between
+0.03 V at fast_hot and 0.21 V at slow_hot, and its highest V_BC between
+0.53 V at slow_hot and 0.79 V at tt_cold. No row judges these, but the
+search will need them to see how far a candidate saturates.
+
+The two-tone bench drives tones at 24.100 and 24.125 GHz at -30 and
+-25 dBm each, and settles for 20 ns before its record, since the IM3
+lines follow the npn13G2's self-heating (CI budget, section Levers). Its
+IIP3 is P_in + (P_fund - P_IM3) / 2 at -30 dBm on the worse of the two
+sides, and im3_slope is the rise of that side's IM3 line over the rise of
+its fundamental between the two levels, 3 in the cubic region. The match
+bench runs the 0 dBm LO and one RF tone of -40 dBm, and divides the pin
+voltage by the current into the pins at 24.1 GHz over a 10 ns record
+after a 3 ns settle. With the LO off the quad sits at its DC bias and the
+return loss reads 0.29 dB higher at tt (see Hand checks).
+
+.. list-table:: Extracted core, two-tone and match
+   :header-rows: 1
+
+   * - corner
      - iip3_dbm
      - im3_slope
      - rf_rl_db
    * - tt
-     - -9.45
-     - 0.977
      - -0.79
      - 2.96
-     - 11.66
+     - 11.36
    * - tt_cold
-     - -10.34
-     - 1.035
      - -1.99
      - 2.97
-     - 11.91
+     - 11.51
    * - tt_hot
-     - -8.41
-     - 0.894
      - 0.82
      - 3.08
-     - 11.36
+     - 11.17
    * - slow_cold
-     - -9.98
-     - 1.079
      - -1.80
      - 3.04
-     - 11.32
+     - 10.97
    * - slow_hot
-     - -8.02
-     - 1.032
      - 0.95
      - 3.03
-     - 10.90
+     - 10.76
    * - fast_cold
-     - -10.92
-     - 1.011
      - -4.36
      - 2.84
-     - 12.47
+     - 12.11
    * - fast_hot
-     - -8.77
-     - 0.818
      - 0.03
      - 3.03
-     - 11.78
+     - 11.61
    * - limit
-     - at least -12
-     - at most 1.2
      - at least 0 (stretch)
      -
      - at least 10 (stretch)
 
-Both binding rows of the compression bench hold at every corner. P1dB has
-1.08 dB of margin at fast_cold, and the highest V_CE, 1.079 V in the quad
-at slow_cold and -9 dBm, has 0.12 V of margin. At every corner the
-highest V_CE is that of a quad device at -9 dBm. The pair's highest V_CE
-is 0.93 V at slow_hot. The first cut needed no change of bias or sizes.
-
 Gain and P1dB trade as the architecture's section First cut says. The
 gain corner is slow_hot (11.30 dB) with fast_hot next (11.40 dB), where
-P1dB is -8.0 and -8.8 dBm. The P1dB corner is fast_cold (-10.92 dBm),
+P1dB is -8.09 and -8.91 dBm. The P1dB corner is fast_cold (-11.18 dBm),
 where the gain is 13.11 dB. The sum of gain in dB and P1dB in dBm lies
-between 2.2 at fast_cold and 3.3 at slow_hot.
+between 1.9 at fast_cold and 3.2 at slow_hot.
 
 The stretch row iip3 is missed at four corners, by up to 4.4 dB at
 fast_cold, and is listed as a miss in the pending list. IIP3 lies only
-6.6 to 9.2 dB above P1dB, where a purely cubic nonlinearity would put it
+6.8 to 9.3 dB above P1dB, where a purely cubic nonlinearity would put it
 9.6 dB above, and at fast_cold the IM3 slope of 2.84 shows higher orders
-already at -30 dBm. The return loss is met at every corner, with 0.90 dB
+already at -30 dBm. The return loss is met at every corner, with 0.76 dB
 of margin at slow_hot.
 
 Against the first cut of commit ``ac63e67``, with one transistor a side of
@@ -430,15 +490,28 @@ it is held against a sine of known amplitude in the DFT tests.
 The gain reads 0.8 dB under the small-signal estimate, which leaves out the
 quad's finite switching time at 0 dBm of LO.
 
+The transducer gain is held against the voltage gain by hand. With Z_in
+the differential input impedance that the match bench reads at tt,
+2 x (47.53 ohm in parallel with 75.83 fF), and Z_s the 100 ohm source in
+series with the bench's two 10 pF coupling capacitors, the pin voltage is
+|Z_in / (Z_in + Z_s)| = 0.4685 of the source EMF, -6.59 dB. The available
+power E^2 / (8 x 50 ohm) against the load's |V|^2 / (2 x 2000 ohm) adds
+10 log10(400 / 2000) = -6.99 dB. From the voltage gain of 12.38 dB that
+gives -1.20 dB, against -1.21 dB from the bench. A transducer gain with
+the factor 8 taken as 4 would read 3 dB lower.
+
 The figures of the compression, two-tone and match benches are each held
-once against a second simulation or a hand calculation, in the table below.
-The bench's figures are those of the table above. The second runs are
-``doc/runs/p1db_sweep.sh -10.5 -8.5`` and ``doc/runs/vce_probe.sh
-slow_cold -9 xq5`` on the run folder of a ``signoff sim
-signoff/mixer.toml compression --samples 0`` on the extracted core, made
-with the compression deck and post script as commit ``0d99f4c`` holds them,
-and ``doc/runs/iip3_levels.sh 5`` on the run folder of the timed run of
-commit ``5f20d3c``. The match figure is that of the same timed run.
+once against a second simulation or a hand calculation, in the table
+below. The bench's figures are those of the tables above. The second
+runs of P1dB, V_CE and the return loss are ``doc/runs/p1db_sweep.sh
+-10.5 -8.75``, ``doc/runs/p1db_pin.sh`` at tt and at fast_cold,
+``doc/runs/vce_probe.sh
+slow_cold -8 xq5`` and ``doc/runs/match_methods.sh``, each with
+``SOURCE=build/reference/fast`` after ``make reference JOBS=6`` on a clean
+clone of commit ``3a1b1de``, whose fast run is the bench as it stands.
+The IIP3 rows are ``doc/runs/iip3_levels.sh 5`` on the run folder of the
+timed run of commit ``5f20d3c``, whose two-tone bench and circuit are
+those of today.
 
 .. list-table:: Compression, two-tone and match, second figures at one point
    :header-rows: 1
@@ -448,15 +521,25 @@ commit ``5f20d3c``. The match figure is that of the same timed run.
      - second
      - bench
    * - p1db_dbm at tt
-     - single-tone sweep of 0.25 dB steps from -10.5 to -8.5 dBm, with
+     - single-tone sweep of 0.25 dB steps from -10.5 to -8.75 dBm, with
        the same -40 dBm reference
-     - -9.427 dBm
-     - -9.451 dBm
+     - -9.588 dBm
+     - -9.610 dBm
+   * - p1db_dbm at tt
+     - the P1dB referred to the pins, -9.451 dBm, less the pin's
+       compression there, 0.0345 dB, over the slope of the pin-referred
+       compression, 0.2103 dB per dB
+     - -9.614 dBm
+     - -9.610 dBm
+   * - p1db_dbm at fast_cold
+     - as the row above, -10.917 dBm less 0.0532 dB over 0.2253 dB per dB
+     - -11.153 dBm
+     - -11.176 dBm
    * - vce_max_v at slow_cold
-     - xq5's v(ifn) - v(c2) at -9 dBm over ngspice's own 40001 time
+     - xq5's v(ifn) - v(c2) at -8 dBm over ngspice's own 40001 time
        points, peak at 41.649 ns
-     - 1.0783 V
-     - 1.0786 V
+     - 1.1096 V
+     - 1.1097 V
    * - iip3_dbm at tt
      - the bench at -35 and -30 dBm, IIP3 from the first level
      - -0.748 dBm
@@ -467,22 +550,40 @@ commit ``5f20d3c``. The match figure is that of the same timed run.
      - -0.792 dBm
      - -0.792 dBm
    * - rf_rl_db at tt
-     - by hand, 50 ohm in parallel with the simulated 72.46 fF on each
+     - the conv run, LO running, input impedance from the pin voltage
+       against the source EMF at 24.1 GHz
+     - 11.307 dB
+     - 11.356 dB
+   * - rf_rl_db at tt, LO off
+     - the match deck with no LO swing, against the AC analysis of the
+       former match bench, ``doc/runs/match_ac.spice``
+     - 11.657 dB
+     - 11.642 dB
+   * - rf_rl_db at tt
+     - by hand, 50 ohm in parallel with the simulated 75.83 fF on each
        side, against 100 ohm differential, Gamma = (1 - y) / (1 + y) with
-       y = 1 + j 0.549
-     - 11.55 dB
-     - 11.66 dB
+       y = 1 + j 0.574
+     - 11.18 dB
+     - 11.36 dB
 
-The finer sweep reads P1dB 0.023 dB above the bench, within the 0.3 dB
-that the issue sets. The raw peak of V_CE sits 0.3 mV under the bench,
-whose figure comes from the waveform resampled to third order. At the
-lower pair of levels the IIP3 reads 0.044 dB higher, and its IM3 slope is
-3.03. On the upper side, and at -25 dBm, the hand relation gives -0.76 to
+The finer sweep reads P1dB 0.022 dB above the bench. The pin-referred
+estimate comes within 0.004 dB at tt and 0.023 dB at fast_cold, where the
+bench's P1dB lies between -12 and -11 dBm and the slope is taken between
+-11 and -10 dBm. The raw peak of V_CE sits 0.1 mV under the bench, whose
+figure comes from the waveform resampled to third order. At the lower
+pair of levels the IIP3 reads 0.044 dB higher, and its IM3 slope is 3.03.
+On the upper side, and at -25 dBm, the hand relation gives -0.76 to
 -0.63 dBm, so the lower side at the lower level is the worst.
-The return loss by hand is 0.11 dB under the bench, because the bench's
-input resistance of 48.55 ohm a side holds the base's conductance beside
-the 49.9 ohm termination. With 48.55 ohm the hand figure equals the
-bench's, and a capacitance twice as large would read 6.36 dB.
+
+The conv run reads the return loss 0.049 dB under the match bench. conv
+runs trap at 2 ps, and the match deck at 2 ps reads 0.047 dB under its
+own 1 ps figure (CI budget, section Levers), so the two methods agree
+once the step is the same. With the LO off the match deck comes within
+0.015 dB of the AC analysis. The return loss by hand is 0.17 dB under the
+bench, because the bench's input resistance of 47.53 ohm a side holds the
+base's conductance beside the 49.9 ohm termination. With 47.53 ohm the
+hand figure equals the bench's, and a capacitance twice as large would
+read 6.22 dB.
 
 Mismatch
 --------

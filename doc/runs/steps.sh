@@ -39,6 +39,6 @@ seconds() {
 settle=$(seconds $start)
 record=$(tclsh <<< "puts [expr {$(seconds $stop) - $settle}]")
 entry="settle $settle record $record step $(seconds $step) maximum_step $(seconds $maximum) method $method"
-SIGNOFF_DIR=$out SIGNOFF_FRF=24.1e9 SIGNOFF_FLO=24.0e9 SIGNOFF_RLOAD_DIFF=2000 \
+SIGNOFF_DIR=$out SIGNOFF_FRF=24.1e9 SIGNOFF_FLO=24.0e9 SIGNOFF_RSOURCE=50 SIGNOFF_RLOAD_DIFF=2000 \
     tclsh <<< "source benches/dft.tcl; exit [expr {![::gonmix::dft::post $bench $out {$entry}]}]"
 tail -1 $out/time.log

@@ -27,15 +27,15 @@ while they stand. No release is cut while the list holds a row.
 
 | command | what it does | time on 2 cores |
 |---|---|---|
-| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 14 s |
-| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 82 s |
-| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 42 min |
-| `make reference` | outside CI: conv, idle, compression and twotone at every corner and two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 53 min with `JOBS=6` on 6 cores |
+| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 11 s |
+| `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 85 s |
+| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 39 min |
+| `make reference` | outside CI: conv, idle, compression, twotone and match at every corner, and conv and idle at two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 51 min with `JOBS=6` on 6 cores |
 
 CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
 calls `make check`. The times above come from the runs that the document
 titled "CI budget" gives, with the time of each stage. The timed run and
-the reference run shared the machine, each on cores of its own.
+the reference run each ran with no other run of their kind beside them.
 
 The build writes both views of a cell in `build/` first and copies the
 netlist to `cells/` only after the layout has been drawn, so a size that
