@@ -603,7 +603,8 @@ transient. The levers below are not taken yet.
        settle and 3 ns after the change of level
      - about 1.7 minutes
    * - the compression levels without -8 dBm, which would leave P1dB as a
-       lower bound at slow_hot, tt_hot and fast_hot
+       lower bound at slow_hot, tt_hot and fast_hot, and V_CE short of the
+       top of the sweep that the hbt_vce row names, so it is no lever now
      - about 2.8 minutes
 
 The noise issue can take the noise bench's 2 minutes from what is left.
