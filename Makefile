@@ -18,9 +18,9 @@ design: build
 RANGES = $(sort $(patsubst tests/cases/range_%.tcl,%,$(wildcard tests/cases/range_*.tcl)))
 
 # Core
-# Both views are made in build/layout first. The netlist reaches cells/ only
-# once the layout has been drawn from the same sizes, so a size that either
-# step refuses leaves the committed netlist and the last layout as they were.
+# The netlist reaches cells/ only once the layout has been drawn from the
+# same sizes, so a size that either step refuses leaves the committed
+# netlist and the last layout as they were.
 build:
 	$(MAKE) --no-print-directory view SIZES=designs/mixer/sizes.tcl CELL=mixer_core FOLDER=build/layout
 	cp build/layout/mixer_core.spice cells/mixer_core.spice
@@ -30,15 +30,20 @@ build:
 	done
 
 # One cell's netlist and layout from a sizes file
-# The kit's PCell library writes each preprocessed module to the temporary
+# Both views are written beside the last ones and take their place only
+# once both are made, so a failed build leaves the last good pair. The
+# kit's PCell library writes each preprocessed module to the temporary
 # folder under a fixed name and deletes it after loading, so two builds at
 # once on one machine break each other unless each has a folder of its own.
 view:
+	@test -n "$(SIZES)" -a -n "$(CELL)" -a -n "$(FOLDER)" || \
+		{ echo "usage: make view SIZES=FILE CELL=NAME FOLDER=FOLDER" >&2; exit 2; }
 	mkdir -p $(FOLDER)/tmp
-	tclsh lib/gonmix/netlist.tcl $(SIZES) $(FOLDER)/$(CELL).spice $(CELL)
+	tclsh lib/gonmix/netlist.tcl $(SIZES) $(FOLDER)/$(CELL).new.spice $(CELL)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$(CURDIR)/$(FOLDER)/tmp klayout -zz -r layout/devices.py \
 		-rd sizes=$(SIZES) -rd output=$(FOLDER)/devices.gds -rd table=$(FOLDER)/devices.tcl
 	cd $(FOLDER) && LAYOUT_TOP=$(CELL) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/mixer_core.tcl < /dev/null
+	mv $(FOLDER)/$(CELL).new.spice $(FOLDER)/$(CELL).spice
 
 test:
 	tclsh tests/all.tcl

@@ -5,8 +5,9 @@ The architecture's design review found twelve ways in which the plan could
 fail (R1 to R12), a second review of the plan added four cases (S1 to S4),
 a review of the sizing path added five more (T1 to T5), a review of the
 shorter benches, the mirror's finger widths and the RF pair's units added
-nine (U1 to U9), and a review of the benches against their rows added four
-(B1 to B4). These tables
+nine (U1 to U9), a review of the benches against their rows added four
+(B1 to B4), and a trial of the sizes path as a new user would make it
+added seven (V1 to V7). These tables
 keep each of them with the fix that the project made and the test or run
 that covers it. Where the covering part is not built yet, the row names the
 part and its row in ``signoff/pending``. Each figure names the run that
@@ -529,3 +530,119 @@ row says otherwise.
      - ``tests/dft.test`` (``dft-power-gain-*``, ``dft-post-conv*``).
        ``make reference`` holds it within 0.03 dB. The cascade's use of it
        comes with ``gonmix:cascade:friis``.
+
+Cases of the trial of the sizes path
+------------------------------------
+
+The issue that filed these cases reports a trial on a clean clone of
+commit ``f2aebe4`` with an empty HOME, which changed
+``designs/mixer/sizes.tcl`` as a new user would and applied 40 mutants of
+single tokens, drawn with a fixed seed from the package, the post script,
+the reference script and the device script. Each case below has its fix
+and the test that covers it, which fails without the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - resolution
+     - covered by
+   * - V1
+     - A legal mirror length such as 1.005 um broke the layout, with 8
+       problems in Magic's feedback list. A gate 1.005 um long has its
+       centre off the 5 nm grid, and each edge of the poly contact over it
+       was rounded on its own, so the contact came out 0.155 um wide, under
+       the 0.16 um that Magic needs to place a cut. With that fixed, the
+       mirror's reference and RF bias source still stood 5 nm off the
+       tail's box where the tail's active was an odd number of grid steps
+       wide, under the 0.86 um least space of the thick oxide.
+     - high
+     - Fixed. The contact is drawn round its centre on the grid, and the
+       tail's part is centred on a grid point before its neighbours are
+       placed from it. The layouts of the core and of the four earlier
+       range cells are unchanged, shape for shape. A fifth range cell,
+       ``range_odd``, has every length an odd number of its grid steps and
+       a tail whose active is an odd number of 5 nm steps wide.
+     - DRC and LVS of ``mixer_range_odd`` in every ``signoff run``.
+       ``tests/range.test`` (``range-odd-*``) and ``tests/layout.test``
+       (``layout-odd-lengths``). The sample of legal sizes below.
+   * - V1a
+     - A sample of 40 legal sizes drawn with seed 1 by
+       ``doc/runs/sizes_sample.tcl``, each built and run through DRC and
+       LVS, found three more that failed LVS with brf shorted to vss. Where
+       a short RF replica stands beside a mirror of several rows, the brf
+       wire under the chain passed the RF ring's side 0.18 to 0.28 um above
+       the ground via of the mirror's top tie strip, and touched its pad.
+     - high
+     - Fixed. brf takes the path along the top row to the riser unless
+       its wire clears that via by the metal space. The layouts of the
+       core and of the earlier range cells are unchanged. A range cell,
+       ``range_short_chain``, holds sample 6 of that draw, which failed
+       LVS before the fix.
+     - LVS of ``mixer_range_short_chain`` in every ``signoff run``. The
+       sample's result, with the run that made it, is in
+       ``doc/runs/sizes_sample.txt``, and a second draw of 120 with seed 2
+       in ``doc/runs/sizes_sample_seed2.txt``. The sample runs outside CI,
+       since a random draw is a score and not a gate.
+   * - V2
+     - A failed build deleted the last good layout, against the Makefile's
+       own comment, and the error named neither the problem nor its place.
+     - medium
+     - Fixed. ``make view`` writes ``NAME.new.spice`` and
+       ``NAME.new.gds`` beside the last views and moves both into place
+       once Magic has drawn the layout with no problem. The error lists
+       each of Magic's problems with its box in um.
+     - ``tests/layout.test`` (``layout-mirror-boxes-overlap``,
+       ``layout-build-refused-size``, ``layout-view-usage``).
+   * - V3
+     - Seven tests held the first cut's values and failed once the sizes
+       changed, with q1 and q2 at 3 units and the load at 2.0 um.
+     - medium
+     - Fixed. The tests that hold a design's values read
+       ``tests/cases/sizes_first_cut.tcl``. With those changed sizes in
+       ``designs/mixer/sizes.tcl`` and the views built from them, the
+       whole suite passed, 802 of 802.
+     - ``tests/sizes.test``, ``tests/netlist.test``, ``tests/dft.test``
+       and ``tests/layout.test`` on the first cut's own file.
+   * - V4
+     - The sizes reader took a repeated entry or key and kept the last
+       value, and its errors named no line.
+     - medium
+     - Fixed. Both are refused, and every error that belongs to a line
+       names it as ``PATH:LINE``. Where a value was built by commands and
+       no line holds it, the error says that no line was found.
+     - ``tests/sizes.test`` (``sizes-refuses-repeated_*``,
+       ``sizes-refuses-line_*`` and the refusal table).
+   * - V5
+     - Without ``PDK_ROOT`` the layout tests gave 25 failures that never
+       named it, and the device script asked for ``KLAYOUT_PATH``, which
+       the README left out.
+     - low
+     - Fixed. The runner checks the kit once. Without it the tests that
+       need it are skipped and one failure names what is missing. The
+       device script names the folder that ``KLAYOUT_PATH`` must hold, and
+       the README lists it.
+     - ``tests/runner.test`` and ``layout-devices-no-klayout-path``.
+   * - V6
+     - The README gave no quick checks after a change, no run for the
+       time of ``make reference``, and left ``make view`` out, which alone
+       printed ``mkdir: missing operand``.
+     - low
+     - Fixed. The README has a table of quick checks with their times,
+       names the runs behind its times, and lists every target.
+       ``make view`` without its cell prints its usage.
+     - ``layout-view-usage``.
+   * - V7
+     - Four of the 40 mutants left the suite passing: the sizes reader's
+       safe interpreter made an ordinary one, the device script's part
+       widths kept too few decimals, the reference script's ``decks``
+       exited 1, and the drawn-size message lost its "not".
+     - medium
+     - Fixed by a case for each, each seen to fail with its mutant
+       applied to a copy.
+     - ``sizes-refuses-exec`` and ``sizes-file-delete``,
+       ``layout-devices-parts-round-down``, ``reference-main-decks`` and
+       ``layout-devices-read-back``.

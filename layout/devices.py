@@ -203,7 +203,8 @@ def write_table(path, drawn, instances):
 
 def main():
     if pya.Library.library_by_name("SG13_dev") is None:
-        fail("no library SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
+        kit = os.path.join(os.environ.get("PDK_ROOT", "$PDK_ROOT"), "ihp-sg13g2", "libs.tech", "klayout")
+        fail(f"no library SG13_dev; KLayout loads it at start from KLAYOUT_PATH={kit}")
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"

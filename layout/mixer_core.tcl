@@ -255,7 +255,10 @@ proc origin_for {cell x y side} {
 
 # The tail's parts one a row, the reference at the start of the first row
 # and the RF bias source at the end of the last. Each part's active is
-# centred on x = 0. Neighbours keep the MOS gap between their actives and
+# centred on x = 0 to the nearest grid point, so that a neighbour placed
+# from it abuts exactly; an active an odd number of grid steps wide would
+# otherwise leave its neighbour a step apart, under the thick oxide's
+# least space. Neighbours keep the MOS gap between their actives and
 # their boxes apart, because Magic writes slivers of thick oxide where two
 # boxes of unequal height overlap. The devices of a row may have unequal
 # finger widths, so they share one gate top, and the row's tie strip stands
@@ -274,7 +277,7 @@ proc place_mirror {} {
         set name mtail_[expr {$index + 1}]
         set cell [lindex $parts $index]
         lassign [shape $cell active] ax0 - ax1
-        set x [expr {-($ax0 + $ax1) / 2}]
+        set x [grid [expr {-($ax0 + $ax1) / 2}]]
         set row [dict create $name [list $cell $x]]
         lassign [shape $cell bbox] cx0 - cx1
         if {$index == 0} {
@@ -325,8 +328,7 @@ proc gate_bar {devices} {
     rect metal1 [lindex $first 0] [expr {$top + 0.04}] $last [expr {$top + 0.34}]
     foreach device $devices {
         for {set index 0} {$index < [count $device gates]} {incr index} {
-            set x [centre_x [pin $device gates $index]]
-            rect pc [expr {$x - 0.08}] [expr {$top + 0.11}] [expr {$x + 0.08}] [expr {$top + 0.27}]
+            square pc [centre_x [pin $device gates $index]] [expr {$top + 0.19}] 0.16
         }
     }
     return [expr {$top + 0.19}]
@@ -925,14 +927,16 @@ proc wire_rf_side {} {
     via [centre_x $first] [centre_y $first] metal1 metal2
 
     # brf from the bias source under the chain to its end, and up the
-    # riser to the terminations west of it. Where the chain stands lower
-    # than the top row's tie strip, brf first runs along that row to the
-    # riser, so that nothing on metal2 crosses the lower tie strips beside
-    # the ring.
+    # riser to the terminations west of it. Where the wire under the chain
+    # would pass the ring's side less than a metal space above the top
+    # row's ground via, brf first runs along that row to the riser, so
+    # that nothing on metal2 meets the vias of the tie strips beside the
+    # ring.
     lassign [dict get $::plan mirror brf] x y
     set south [expr {min([lindex [bbox [lindex $chain end]] 1] - 0.4, $y)}]
     set riser [dict get $::plan rf riser]
-    if {$south < [lindex [dict get $::plan mirror ties] end]} {
+    set clear [expr {[setting wire] / 2 + [setting metal_space] + [setting pad] / 2}]
+    if {$south < [lindex [dict get $::plan mirror ties] end] + $clear} {
         hwire metal2 $x $riser $y
         set x $riser
     }
@@ -1038,16 +1042,40 @@ proc build {} {
     select top cell
     puts "[setting top]: [box values]"
     if {[feedback count] > 0} {
-        error "Magic left [feedback count] problems in the feedback list"
+        error "Magic left [feedback count] problems in the feedback list:\n[problems]"
     }
-    gds write [setting output]
 
     # Writing can add problems of its own, such as slivers where the
-    # layers of overlapping cells merge.
+    # layers of overlapping cells merge. The last good GDS stays in place
+    # until the new one is clean.
+    set written [file rootname [setting output]].new.gds
+    gds write $written
     if {[feedback count] > 0} {
-        file delete [setting output]
-        error "Magic left [feedback count] problems in the feedback list while writing [setting output]"
+        set found [problems]
+        file delete $written
+        error "Magic left [feedback count] problems in the feedback list while writing [setting output]:\n$found"
     }
+    file rename -force $written [setting output]
+}
+
+# Each feedback entry's text and box in um. Magic prints an entry's text
+# rather than return it, so the texts are read back from a saved list.
+proc problems {} {
+    set saved [file rootname [setting output]].feedback
+    feedback save $saved
+    set channel [open $saved r]
+    set texts [regexp -all -inline -line {^feedback add "(.*)" \S+$} [read $channel]]
+    close $channel
+    if {[llength $texts] != 2 * [feedback count]} {
+        return "  [feedback count] entries, but [expr {[llength $texts] / 2}] texts in $saved"
+    }
+    file delete $saved
+    set lines {}
+    for {set index 1} {$index <= [feedback count]} {incr index} {
+        feedback find $index
+        lappend lines "  [lindex $texts [expr {2 * $index - 1}]] at [box values] um"
+    }
+    return [join $lines \n]
 }
 
 if {[catch build problem]} {

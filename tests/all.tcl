@@ -20,6 +20,17 @@ if {[file readable $pending]} {
     close $channel
 }
 
+# The kit
+# Tests that draw or read the kit's files carry the constraint kit. Without
+# the kit they are skipped, and its absence is one failure, named once.
+set kit_problem ""
+if {![info exists ::env(PDK_ROOT)]} {
+    set kit_problem "PDK_ROOT is not set, so the kit ihp-sg13g2 is not found"
+} elseif {![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech]]} {
+    set kit_problem "no kit ihp-sg13g2 under PDK_ROOT $::env(PDK_ROOT)"
+}
+tcltest::testConstraint kit [expr {$kit_problem eq ""}]
+
 # Counts by test name
 set passed 0
 set failed_names {}
@@ -47,6 +58,11 @@ foreach path [lsort [tcltest::getMatchingFiles $tests_dir]] {
 
 set failed [expr {[llength $failed_names] + [llength $file_errors]}]
 set unlisted $file_errors
+if {$kit_problem ne ""} {
+    puts "kit: $kit_problem; the tests that need it did not run"
+    incr failed
+    lappend unlisted kit
+}
 foreach name $failed_names {
     if {$name in $listed_misses} {
         puts "listed miss: $name"

@@ -119,13 +119,13 @@ proc microns {value} {
     return $number
 }
 
-test drawable-kit-npn {the Nx range is the kit's npn13G2 range} -body {
+test drawable-kit-npn {the Nx range is the kit's npn13G2 range} -constraints kit -body {
     set kit [kit_limits]
     list [lrange [::gonmix::drawable::range q1 nx] 1 2] \
         [dict get $kit npn13G2_minNX] [dict get $kit npn13G2_maxNX]
 } -result {{1 10} 1 10}
 
-test drawable-kit-rppd {no rppd range starts under the kit's least width or length} -body {
+test drawable-kit-rppd {no rppd range starts under the kit's least width or length} -constraints kit -body {
     set kit [kit_limits]
     set under {}
     foreach entry {load degeneration rf_termination lo_termination} {
@@ -139,7 +139,7 @@ test drawable-kit-rppd {no rppd range starts under the kit's least width or leng
     set under
 } -result {}
 
-test drawable-kit-mos {the mirror stays within the kit's sg13_hv_nmos limits} -body {
+test drawable-kit-mos {the mirror stays within the kit's sg13_hv_nmos limits} -constraints kit -body {
     set kit [kit_limits]
     set within {}
     foreach key {reference_w tail_w bias_w} {

@@ -80,15 +80,26 @@ proc refused {result pattern} {
     list $status $written [string match $pattern $message]
 }
 
-test layout-tools {KLayout and the kit's klayout folder are there} -body {
+test layout-tools {KLayout and the kit's klayout folder are there} -constraints kit -body {
     list [expr {[auto_execok klayout] ne ""}] \
         [file isfile [file join $kit_klayout python sg13g2_pycell_lib __init__.py]]
 } -result {1 1}
 
+test layout-devices-no-klayout-path {without KLAYOUT_PATH the device script names the folder that it needs} -constraints kit -body {
+    set folder [scratch]
+    set status [catch {
+        exec -ignorestderr env -u KLAYOUT_PATH TMPDIR=$folder klayout -zz -r [file join $root layout devices.py] \
+            -rd sizes=[case sizes_first_cut.tcl] -rd output=[file join $folder devices.gds] 2>@1
+    } message]
+    set written [file exists [file join $folder devices.gds]]
+    file delete -force $folder
+    list $status $written [string match "*devices.py: no library SG13_dev; KLayout loads it at start from KLAYOUT_PATH=$kit_klayout*" $message]
+} -result {1 0 1}
+
 # First cut
 
-test layout-devices-first-cut {the first cut's devices are drawn, the tail in one row of 34 fingers} -body {
-    lassign [draw_devices [file join $root designs mixer sizes.tcl]] status written message text
+test layout-devices-first-cut {the first cut's devices are drawn, the tail in one row of 34 fingers} -constraints kit -body {
+    lassign [draw_devices [case sizes_first_cut.tcl]] status written message text
     list $status $written [regexp -all -line {^\S+: [\d.]+ x [\d.]+ um$} $message] \
         [string match "# Written by layout/devices.py from *" [lindex [split $text \n] 0]] \
         [parts_of $text mref] [parts_of $text mtail] [parts_of $text mbias]
@@ -97,8 +108,8 @@ test layout-devices-first-cut {the first cut's devices are drawn, the tail in on
     {{sg13_hv_nmos_w340p0u_l1p0u_ng34 34 1}} \
     {{sg13_hv_nmos_w5p0u_l1p0u_ng1 1 1}}]
 
-test layout-devices-units {each unit of the RF pair is an instance of the table, and the units share one cell} -body {
-    lassign [draw_devices [file join $root designs mixer sizes.tcl]] status written message text
+test layout-devices-units {each unit of the RF pair is an instance of the table, and the units share one cell} -constraints kit -body {
+    lassign [draw_devices [case sizes_first_cut.tcl]] status written message text
     set instances [dict get [table_of $text] instances]
     list $status [lsearch -all -inline [dict keys $instances] {q[12]*}] \
         [lsort -unique [lmap name [dict keys $instances] {
@@ -108,7 +119,7 @@ test layout-devices-units {each unit of the RF pair is an instance of the table,
         [regexp -all -line {^npn13G2_Nx2: } $message]
 } -result {0 {q1_1 q1_2 q1_3 q1_4 q2_1 q2_2 q2_3 q2_4} npn13G2_Nx2 1}
 
-test layout-devices-one-unit {a pair of one unit a side keeps the names q1 and q2} -body {
+test layout-devices-one-unit {a pair of one unit a side keeps the names q1 and q2} -constraints kit -body {
     lassign [draw_devices [case range_unequal.tcl]] status written message text
     set instances [dict get [table_of $text] instances]
     list $status [lsearch -all -inline [dict keys $instances] {q[12]*}] [dict get $instances q2]
@@ -116,7 +127,7 @@ test layout-devices-one-unit {a pair of one unit a side keeps the names q1 and q
 
 # Each part of a split tail keeps the tail's finger width, and each device
 # is held to its own, which the kit's PCell would otherwise snap unseen.
-test layout-devices-unequal-fingers {mirror devices of unequal finger widths are each drawn at their own} -body {
+test layout-devices-unequal-fingers {mirror devices of unequal finger widths are each drawn at their own} -constraints kit -body {
     lassign [draw_devices [case sizes_mirror_unequal.tcl]] status written message text
     list $status [parts_of $text mref] [parts_of $text mtail] [parts_of $text mbias]
 } -result [list 0 \
@@ -126,22 +137,27 @@ test layout-devices-unequal-fingers {mirror devices of unequal finger widths are
 
 # Rows of 50 um
 
-test layout-devices-split-one {35 fingers stay in one row} -body {
+test layout-devices-split-one {35 fingers stay in one row} -constraints kit -body {
     lassign [draw_devices [case sizes_split_one.tcl]] status written message text
     list $status [parts_of $text mtail]
 } -result {0 {{sg13_hv_nmos_w175p0u_l1p0u_ng35 35 1}}}
 
-test layout-devices-split-two {36 fingers go in two rows of 18} -body {
+test layout-devices-split-two {36 fingers go in two rows of 18} -constraints kit -body {
     lassign [draw_devices [case sizes_split_two.tcl]] status written message text
     list $status [parts_of $text mtail]
 } -result {0 {{sg13_hv_nmos_w90p0u_l1p0u_ng18 18 1} {sg13_hv_nmos_w90p0u_l1p0u_ng18 18 1}}}
 
-test layout-devices-split-three {71 fingers go in three rows, the larger first} -body {
+test layout-devices-split-three {71 fingers go in three rows, the larger first} -constraints kit -body {
     lassign [draw_devices [case sizes_split_three.tcl]] status written message text
     list $status [parts_of $text mtail]
 } -result {0 {{sg13_hv_nmos_w120p0u_l1p0u_ng24 24 1} {sg13_hv_nmos_w120p0u_l1p0u_ng24 24 1} {sg13_hv_nmos_w115p0u_l1p0u_ng23 23 1}}}
 
-test layout-devices-finger-too-wide {a finger wider than a row stops the build} -body {
+test layout-devices-parts-round-down {parts whose widths round down at the tail's decimals keep the decimals they need} -constraints kit -body {
+    lassign [draw_devices [case sizes_parts_round_down.tcl]] status written message text
+    list $status [parts_of $text mtail]
+} -result {0 {{sg13_hv_nmos_w11p22u_l1p0u_ng34 34 1} {sg13_hv_nmos_w10p89u_l1p0u_ng33 33 1} {sg13_hv_nmos_w10p89u_l1p0u_ng33 33 1}}}
+
+test layout-devices-finger-too-wide {a finger wider than a row stops the build} -constraints kit -body {
     set tree [patched_tree layout_rule_mirror_long.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [case sizes_mirror_long.tcl] $tree]
     file delete -force $tree
@@ -150,42 +166,49 @@ test layout-devices-finger-too-wide {a finger wider than a row stops the build} 
 
 # Sizes the reader refuses
 
-test layout-devices-missing-sizes {a missing sizes file stops the build} -body {
+test layout-devices-missing-sizes {a missing sizes file stops the build} -constraints kit -body {
     refused [draw_devices [case sizes_absent.tcl]] {*devices.py: cannot read *sizes_absent.tcl: cannot read the sizes file*}
 } -result {1 0 1}
 
-test layout-devices-finger-off-grid {a finger off the 10 nm grid stops the build} -body {
+test layout-devices-finger-off-grid {a finger off the 10 nm grid stops the build} -constraints kit -body {
     refused [draw_devices [case sizes_tail_w_off_grid.tcl]] {*devices.py: cannot read *mirror tail_w 5.005 um is off the 10 nm grid*}
 } -result {1 0 1}
 
-test layout-devices-short-rppd {an rppd under 0.5 um stops the build} -body {
+test layout-devices-short-rppd {an rppd under 0.5 um stops the build} -constraints kit -body {
     refused [draw_devices [case sizes_rppd_short.tcl]] {*devices.py: cannot read *degeneration l 0.49 um is below the drawable*}
 } -result {1 0 1}
 
 # Sizes the kit's PCells would change
 
-test layout-devices-pcell-message {a PCell that prints while drawing stops the build} -body {
+test layout-devices-pcell-message {a PCell that prints while drawing stops the build} -constraints kit -body {
     set tree [patched_tree layout_rule_degeneration_short.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [case sizes_rppd_short.tcl] $tree]
     file delete -force $tree
     refused $result {*devices.py: re1: PCell rppd * says: *Length < 0.5*}
 } -result {1 0 1}
 
-test layout-devices-unknown-key {a parameter the PCell does not know stops the build} -body {
+test layout-devices-unknown-key {a parameter the PCell does not know stops the build} -constraints kit -body {
     set tree [patched_tree layout_rows_npn_key.patch {layout/devices.py lib/gonmix}]
-    set result [draw_devices [file join $root designs mixer sizes.tcl] $tree]
+    set result [draw_devices [case sizes_first_cut.tcl] $tree]
     file delete -force $tree
     refused $result {*devices.py: q1_1: PCell npn13G2 has no parameter nx*}
 } -result {1 0 1}
 
-test layout-devices-gate-snapped {a gate length the PCell snaps stops the build} -body {
+test layout-devices-read-back {a PCell variant that reads back another size than asked stops the build} -constraints kit -body {
+    set tree [patched_tree layout_npn_read_back.patch {layout/devices.py lib/gonmix}]
+    set result [draw_devices [case sizes_first_cut.tcl] $tree]
+    file delete -force $tree
+    refused $result {*devices.py: q1_1: PCell npn13G2 drew Nx 3, not 2*}
+} -result {1 0 1}
+
+test layout-devices-gate-snapped {a gate length the PCell snaps stops the build} -constraints kit -body {
     set tree [patched_tree layout_rule_mirror_1nm.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [case sizes_mirror_length_1nm.tcl] $tree]
     file delete -force $tree
     refused $result {*devices.py: mref: PCell nmosHV drew a gate length of 1 um, not 1.001 um*}
 } -result {1 0 1}
 
-test layout-devices-finger-snapped {a tail finger width the PCell snaps stops the build, beside a reference whose own width is drawn} -body {
+test layout-devices-finger-snapped {a tail finger width the PCell snaps stops the build, beside a reference whose own width is drawn} -constraints kit -body {
     set tree [patched_tree layout_rule_mirror_1nm.patch {layout/devices.py lib/gonmix}]
     set result [draw_devices [case sizes_finger_1nm.tcl] $tree]
     file delete -force $tree
@@ -201,7 +224,7 @@ proc contents {path} {
     return $data
 }
 
-test layout-build-refused-size {a size that devices.py refuses changes neither the netlist nor the layout} -body {
+test layout-build-refused-size {a size that devices.py refuses changes neither the netlist nor the layout} -constraints kit -body {
     set tree [patched_tree layout_rule_mirror_1nm.patch {Makefile lib layout designs cells}]
     file copy -force [case sizes_finger_1nm.tcl] [file join $tree designs mixer sizes.tcl]
     set netlist [contents [file join $tree cells mixer_core.spice]]
@@ -216,12 +239,13 @@ test layout-build-refused-size {a size that devices.py refuses changes neither t
     } message]
     set result [list $status \
         [string match {*devices.py: mtail: PCell nmosHV drew a finger width of 5 um, not 5.001 um*} $message] \
-        [string match {*sg13_hv_nmos w=170.034u*} [contents [file join $tree build layout mixer_core.spice]]] \
+        [string match {*sg13_hv_nmos w=170.034u*} [contents [file join $tree build layout mixer_core.new.spice]]] \
+        [file exists [file join $tree build layout mixer_core.spice]] \
         [expr {[contents [file join $tree cells mixer_core.spice]] eq $netlist}] \
         [contents $layout]]
     file delete -force $tree
     set result
-} -result [list 1 1 1 1 "the last layout\n"]
+} -result [list 1 1 1 0 1 "the last layout\n"]
 
 # Mirror rows
 
@@ -370,19 +394,19 @@ proc pair_row {lines} {
     list [lmap hbt $left {lindex $hbt 0}] [lmap hbt $right {lindex $hbt 0}] $mirrored
 }
 
-test layout-pair-first-cut {the first cut's pair row holds four units of Nx 2 a side, mirrored about x = 0} -body {
-    pair_row [cell_layout mixer_core [file join $root designs mixer sizes.tcl]]
+test layout-pair-first-cut {the first cut's pair row holds four units of Nx 2 a side, mirrored about x = 0} -constraints kit -body {
+    pair_row [cell_layout mixer_core [case sizes_first_cut.tcl]]
 } -result [list [lrepeat 4 npn13G2_Nx2] [lrepeat 4 npn13G2_Nx2] 1]
 
-test layout-pair-greatest {range_greatest's pair row holds eight units of Nx 10 a side, mirrored about x = 0} -body {
+test layout-pair-greatest {range_greatest's pair row holds eight units of Nx 10 a side, mirrored about x = 0} -constraints kit -body {
     pair_row [range_layout greatest]
 } -result [list [lrepeat 8 npn13G2_Nx10] [lrepeat 8 npn13G2_Nx10] 1]
 
-test layout-pair-fewer-left {range_mixed's pair row holds q1's one unit on the left and q2's three on the right} -body {
+test layout-pair-fewer-left {range_mixed's pair row holds q1's one unit on the left and q2's three on the right} -constraints kit -body {
     pair_row [range_layout mixed]
 } -result [list npn13G2_Nx1 [lrepeat 3 npn13G2_Nx1] 0]
 
-test layout-pair-more-left {range_unequal's pair row holds q1's two units of Nx 1 on the left and q2's one of Nx 10 on the right} -body {
+test layout-pair-more-left {range_unequal's pair row holds q1's two units of Nx 1 on the left and q2's one of Nx 10 on the right} -constraints kit -body {
     pair_row [range_layout unequal]
 } -result [list [lrepeat 2 npn13G2_Nx1] npn13G2_Nx10 0]
 
@@ -390,31 +414,53 @@ test layout-pair-no-transistors {check lines without transistors fail} -body {
     pair_row {{cell rppd_w1p0u_l1p5u 4} {bars 2}}
 } -returnCodes error -result {no transistors in the check's lines}
 
-test layout-mirror-wider-ends {range_mixed, with a reference and an RF bias source of wider fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -body {
+test layout-mirror-wider-ends {range_mixed, with a reference and an RF bias source of wider fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -constraints kit -body {
     mirror_rows [range_layout mixed]
 } -result {4 2 {}}
 
-test layout-mirror-narrower-ends {range_unequal, with a reference and an RF bias source of narrower fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -body {
+test layout-mirror-narrower-ends {range_unequal, with a reference and an RF bias source of narrower fingers than the tail's, has one gate bar a row and every source and no drain on its row's tie strip} -constraints kit -body {
     mirror_rows [range_layout unequal]
 } -result {4 2 {}}
 
-test layout-chains-even-odd {range_mixed builds with an even LO chain of 24 units and an odd RF chain of 23} -body {
+test layout-chains-even-odd {range_mixed builds with an even LO chain of 24 units and an odd RF chain of 23} -constraints kit -body {
     instances_of [range_layout mixed] rppd_w1p0u_l1p5u
 } -result [expr {2 + 24 + 23}]
 
-test layout-mirror-boxes-overlap {a reference whose box overlaps the tail's stops the build with Magic's problem and no GDS} -body {
+test layout-mirror-boxes-overlap {a reference whose box overlaps the tail's stops the build with Magic's problem and its place, and the last layout stays} -constraints kit -body {
     set tree [patched_tree layout_mirror_boxes_overlap.patch {Makefile lib layout tests/cases/range_unequal.tcl}]
+    set folder [file join $tree build unequal]
+    file mkdir $folder
+    foreach view {gds spice} {
+        set channel [open [file join $folder mixer_range_unequal.$view] w]
+        puts $channel "the last $view"
+        close $channel
+    }
     set status [catch {
         exec -ignorestderr env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK_ROOT=$::env(PDK_ROOT) \
             TMPDIR=$tree make -C $tree view SIZES=tests/cases/range_unequal.tcl \
             CELL=mixer_range_unequal FOLDER=build/unequal 2>@1
     } message]
     set result [list $status \
-        [string match {*Magic left 1 problems in the feedback list while writing mixer_range_unequal.gds*} $message] \
-        [file exists [file join $tree build unequal mixer_range_unequal.gds]]]
+        [regexp {Magic left 1 problems in the feedback list while writing mixer_range_unequal.gds:\n  \S[^\n]* at -?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+ um} $message] \
+        [contents [file join $folder mixer_range_unequal.gds]] \
+        [contents [file join $folder mixer_range_unequal.spice]] \
+        [glob -nocomplain -tails -directory $folder mixer_range_unequal.new.gds mixer_range_unequal.feedback]]
     file delete -force $tree
     set result
-} -result {1 1 0}
+} -result [list 1 1 "the last gds\n" "the last spice\n" {}]
+
+test layout-view-usage {make view without its cell names what it needs} -body {
+    set status [catch {
+        exec -ignorestderr env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $root --no-print-directory view 2>@1
+    } message]
+    list $status [string match {*usage: make view SIZES=FILE CELL=NAME FOLDER=FOLDER*} $message]
+} -result {1 1}
+
+# Lengths off the centring grid
+
+test layout-odd-lengths {range_odd, every length an odd number of grid steps, is drawn with one gate bar a row and every source and no drain on its row's tie strip} -constraints kit -body {
+    mirror_rows [range_layout odd]
+} -result {3 1 {}}
 
 # The check on a scratch file in place of a GDS
 proc mirror_check_on {text} {

@@ -54,34 +54,56 @@ proc unit_order {sizes} {
     expr {$difference > 0 ? "more" : $difference < 0 ? "fewer" : "equal"}
 }
 
-# Finger counts of the tail's parts, as layout/devices.py draws them
-proc tail_parts {sizes_path} {
+# The device table that layout/devices.py writes for a sizes file
+proc device_table {sizes_path} {
     close [file tempfile folder gonmix_range]
     file delete $folder
     file mkdir $folder
     set table [file join $folder devices.tcl]
     set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
     set status [catch {
-        exec -ignorestderr env KLAYOUT_PATH=$klayout_path TCLLIBPATH=[file join $::root lib] \
+        exec -ignorestderr env KLAYOUT_PATH=$klayout_path TCLLIBPATH=[file join $::root lib] TMPDIR=$folder \
             klayout -zz -r [file join $::root layout devices.py] \
             -rd sizes=$sizes_path -rd output=[file join $folder devices.gds] -rd table=$table 2>@1
     } message]
     if {!$status} {
         set status [catch {
-            source $table
-            lmap cell [dict get $devices instances mtail] {
-                if {![regexp {_ng([0-9]+)$} $cell -> fingers]} {
-                    error "no finger count in the cell name $cell"
-                }
-                set fingers
-            }
+            set safe [interp create -safe]
+            set channel [open $table r]
+            $safe eval [read $channel]
+            close $channel
+            $safe eval {set devices}
         } message]
+        interp delete $safe
     }
     file delete -force $folder
     if {$status} {
         return -code error $message
     }
     return $message
+}
+
+# Finger counts of the tail's parts
+proc tail_parts {sizes_path} {
+    set devices [device_table $sizes_path]
+    lmap cell [dict get $devices instances mtail] {
+        if {![regexp {_ng([0-9]+)$} $cell -> fingers]} {
+            error "no finger count in the cell name $cell"
+        }
+        set fingers
+    }
+}
+
+# Length keys on an even number of their grid steps
+proc even_lengths {sizes} {
+    set found {}
+    foreach {entry key range} [::gonmix::drawable::ranges] {
+        lassign $range kind least greatest grid
+        if {$kind eq "length" && round([dict get $sizes $entry $key] / $grid) % 2 == 0} {
+            lappend found "$entry $key"
+        }
+    }
+    return $found
 }
 
 test range-least {every key of range_least is at its least} -body {
@@ -166,17 +188,39 @@ test range-unit-orders {either order of unequal unit counts is told apart from e
     }
 } -result {fewer more equal}
 
-test range-mixed-tail {range_mixed has a tail that is drawn in unequal parts} -body {
+test range-mixed-tail {range_mixed has a tail that is drawn in unequal parts} -constraints kit -body {
     set parts [tail_parts [file join $root tests cases range_mixed.tcl]]
     list [expr {[llength $parts] > 1}] [expr {[tcl::mathfunc::max {*}$parts] > [tcl::mathfunc::min {*}$parts]}] \
         [tcl::mathop::+ {*}$parts] [dict get [range_sizes mixed] mirror tail]
 } -result {1 1 67 67}
 
+test range-odd-lengths {every length of range_odd is an odd number of its grid steps} -body {
+    even_lengths [range_sizes odd]
+} -result {}
+
+test range-odd-even-found {lengths on an even number of steps are found, and odd ones are not} -body {
+    set sizes [range_sizes odd]
+    dict set sizes load w 1.01
+    dict set sizes mirror l 1.0
+    dict set sizes mirror tail_w 4.98
+    dict set sizes degeneration l 0.515
+    even_lengths $sizes
+} -result {{load w} {mirror l} {mirror tail_w}}
+
+# A tail active an odd number of 5 nm steps wide can't be centred on the
+# grid, which is what range_odd draws.
+test range-odd-tail-active {range_odd's tail is one part whose active is an odd number of 5 nm steps wide} -constraints kit -body {
+    set devices [device_table [file join $root tests cases range_odd.tcl]]
+    set parts [dict get $devices instances mtail]
+    lassign [dict get $devices cells [lindex $parts 0] active] x0 - x1
+    list [llength $parts] [expr {round(($x1 - $x0) / 0.005) % 2}]
+} -result {1 1}
+
 test range-missing {a missing range case stops the test} -body {
     range_sizes absent
 } -returnCodes error -match glob -result {*cannot read the sizes file}
 
-test range-garbled {a garbled sizes file stops the tail count} -body {
+test range-garbled {a garbled sizes file stops the tail count} -constraints kit -body {
     tail_parts [file join $root tests cases sizes_garbled.tcl]
 } -returnCodes error -match glob -result {*garbled*}
 

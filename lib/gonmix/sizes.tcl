@@ -6,8 +6,17 @@ namespace eval ::gonmix::sizes {
     namespace export read devices
 }
 
-proc ::gonmix::sizes::fail {path message} {
-    return -code error -errorcode {GONMIX SIZES} "$path: $message"
+# WHERE is the path, or the path and line as PATH:LINE
+proc ::gonmix::sizes::fail {where message} {
+    return -code error -errorcode {GONMIX SIZES} "$where: $message"
+}
+
+# Refuse at an entry's line, or say plainly that we found none
+proc ::gonmix::sizes::fail_at {path line entry message} {
+    if {$line ne ""} {
+        fail $path:$line $message
+    }
+    fail $path "$message (we find no line for $entry in the file)"
 }
 
 # Read a sizes file into a checked dict. The file is evaluated in a safe
@@ -20,29 +29,64 @@ proc ::gonmix::sizes::read {path} {
     set text [::read $channel]
     close $channel
 
+    # Evaluate in a safe interpreter
     set safe [interp create -safe]
-    set status [catch {$safe eval $text} message]
-    if {!$status && ![$safe eval {info exists sizes}]} {
-        set status 1
-        set message "no variable sizes"
-    }
-    if {!$status} {
-        set sizes [$safe eval {set sizes}]
-    }
+    set code [$safe eval [list catch $text message options]]
+    set status [catch {
+        set message [$safe eval {set message}]
+        set options [$safe eval {set options}]
+        set written [$safe eval {info exists sizes}]
+        if {$written} {
+            set sizes [$safe eval {set sizes}]
+        }
+    } failure]
     interp delete $safe
     if {$status} {
+        fail $path "garbled: $failure"
+    }
+
+    # Errors of the file. A return at its top ends it with the return's
+    # own code, as source would.
+    if {$code == 2 && [dict exists $options -code]} {
+        set code [dict get $options -code]
+    }
+    if {$code == 1 && [dict exists $options -errorline]} {
+        fail $path:[dict get $options -errorline] "garbled: $message"
+    }
+    if {$code == 1} {
         fail $path "garbled: $message"
+    }
+    if {$code != 0} {
+        fail $path "garbled: the file ends with return code $code"
+    }
+    if {!$written} {
+        fail $path "no variable sizes"
     }
     if {[catch {dict size $sizes}]} {
         fail $path "sizes is not a list of key and value"
     }
 
-    # Entries
+    # Entries, in the list as written, since a dict keeps the last of a
+    # repeated key without a word
     set known [::gonmix::drawable::entries]
-    foreach entry [dict keys $sizes] {
+    set places [entry_lines $text $sizes]
+    set lines {}
+    set index 0
+    foreach {entry value} $sizes {
+        set line [lindex $places $index]
+        incr index
         if {$entry ni $known} {
-            fail $path "unknown entry '$entry'; the entries are [join $known {, }]"
+            fail_at $path $line $entry \
+                "unknown entry '$entry'; the entries are [join $known {, }]"
         }
+        if {[dict exists $lines $entry]} {
+            set message "$entry is given a second time"
+            if {$line ne ""} {
+                append message ", first at line [dict get $lines $entry]"
+            }
+            fail_at $path $line $entry $message
+        }
+        dict set lines $entry $line
     }
     foreach entry $known {
         if {![dict exists $sizes $entry]} {
@@ -54,25 +98,82 @@ proc ::gonmix::sizes::read {path} {
     foreach entry $known {
         set value [dict get $sizes $entry]
         set keys [::gonmix::drawable::keys $entry]
+        set line [dict get $lines $entry]
         if {[catch {dict size $value}]} {
-            fail $path "$entry is not a list of key and value"
+            fail_at $path $line $entry "$entry is not a list of key and value"
         }
-        foreach key [dict keys $value] {
+        set given {}
+        foreach {key setting} $value {
             if {$key ni $keys} {
-                fail $path "$entry has an unknown key '$key'; its keys are [join $keys {, }]"
+                fail_at $path $line $entry \
+                    "$entry has an unknown key '$key'; its keys are [join $keys {, }]"
             }
+            if {$key in $given} {
+                fail_at $path $line $entry "$entry has $key twice"
+            }
+            lappend given $key
         }
         foreach key $keys {
             if {![dict exists $value $key]} {
-                fail $path "$entry has no $key"
+                fail_at $path $line $entry "$entry has no $key"
             }
             set reason [::gonmix::drawable::refusal $entry $key [dict get $value $key]]
             if {$reason ne ""} {
-                fail $path $reason
+                fail_at $path $line $entry $reason
             }
         }
     }
     return $sizes
+}
+
+# The line of each entry in the list as written, or none when the value
+# is not the text of a `set sizes {...}` block that gives each entry a
+# line of its own. A value that was built, or changed after the block, has
+# no line that we could name.
+proc ::gonmix::sizes::entry_lines {text sizes} {
+    # Block that holds the value
+    set found ""
+    set pattern {^[ \t]*set[ \t]+sizes[ \t]+\{}
+    foreach match [regexp -all -inline -indices -lineanchor $pattern $text] {
+        set open [lindex $match 1]
+        set close [string first \} $text $open]
+        while {$close >= 0 && ![info complete "x [string range $text $open $close]"]} {
+            set close [string first \} $text [expr {$close + 1}]]
+        }
+        if {$close >= 0 && [string range $text $open+1 $close-1] eq $sizes} {
+            set found $open
+            set block [string range $text $open+1 $close-1]
+        }
+    }
+    if {$found eq ""} {
+        return {}
+    }
+
+    # Lines that begin an entry
+    set number [expr {[regexp -all \n [string range $text 0 $found]] + 1}]
+    set lines {}
+    set chunk ""
+    foreach row [split $block \n] {
+        if {[string trim $chunk] eq ""} {
+            set start $number
+        }
+        append chunk $row \n
+        incr number
+        if {[string trim $chunk] eq "" || ![info complete $chunk]} {
+            continue
+        }
+        if {[catch {llength $chunk} count] || $count % 2 != 0} {
+            return {}
+        }
+        if {$count > 2 && [string first \n [string trim $chunk]] >= 0} {
+            return {}
+        }
+        for {set entry 0} {$entry < $count} {incr entry 2} {
+            lappend lines $start
+        }
+        set chunk ""
+    }
+    return $lines
 }
 
 # Instances of the core, in netlist order: name, device, nodes, parameters.

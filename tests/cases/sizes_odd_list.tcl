@@ -1,0 +1,18 @@
+# Sizes case for the sizes reader tests: a sizes list that ends on the name mirror with no value.
+# Lengths in um. A replica is a chain of load-resistor units in series.
+
+set sizes {
+    q1 {nx 2 units 4}
+    q2 {nx 2 units 4}
+    q3 {nx 4}
+    q4 {nx 4}
+    q5 {nx 4}
+    q6 {nx 4}
+    load {w 1.0 l 1.5}
+    degeneration {w 8.0 l 0.5}
+    rf_termination {w 4.0 l 0.5}
+    lo_termination {w 4.0 l 0.5}
+    lo_replica {units 22}
+    rf_replica {units 22}
+    mirror
+}

@@ -27,19 +27,37 @@ while they stand. No release is cut while the list holds a row.
 
 | command | what it does | time on 2 cores |
 |---|---|---|
-| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` | 11 s |
+| `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` (`make build` is the same) | 11 s |
 | `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 85 s |
+| `make signoff` | `signoff run signoff/mixer.toml` on the views as built | 37 min |
 | `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 39 min |
 | `make reference` | outside CI: conv, idle, compression, twotone and match at every corner, and conv and idle at two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 51 min with `JOBS=6` on 6 cores |
+| `make view SIZES=FILE CELL=NAME FOLDER=FOLDER` | one cell's netlist and layout from a sizes file, in `FOLDER/NAME.spice` and `FOLDER/NAME.gds`, as `make design` draws the core and each range cell | 3 s |
+| `make clean` | removes `build/` | |
 
 CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
-calls `make check`. The times above come from the runs that the document
-titled "CI budget" gives, with the time of each stage. The timed run and
-the reference run each ran with no other run of their kind beside them.
+calls `make check`. The times of `make check` and its stages come from the
+timed `.ci/run` of commit `d1e27e6`, and the time of `make reference` from
+`make reference JOBS=6` on commit `3a1b1de`, both in the document titled "CI
+budget". Each ran with no other run of its kind beside it.
 
-The build writes both views of a cell in `build/` first and copies the
-netlist to `cells/` only after the layout has been drawn, so a size that
-either step refuses leaves the committed netlist as it was.
+A build writes both views of a cell beside the last ones, as `NAME.new.spice`
+and `NAME.new.gds`, and moves them into place only once Magic has drawn the
+layout with no problem in its feedback list. A size that either step refuses
+leaves the last views, and the committed netlist in `cells/`, as they were.
+Magic's problems are printed with their place in um.
+
+## Quick checks after a change
+
+After a change of sizes or layout, these take seconds where the whole
+sign-off takes more than half an hour. The times are those of one run of
+each on two cores, on the tree that added this table, with six cells.
+
+| command | what it checks | time |
+|---|---|---|
+| `make design` | the views of the core and the range cells build | 11 s |
+| `signoff run signoff/mixer.toml --only drc,lvs` | DRC and LVS of every cell | 13 s |
+| `signoff sim signoff/mixer.toml conv --schematic --corner slow_hot` | the conversion gain and IF bandwidth at the gain's worst corner, on the schematic | 11 s |
 
 ## Environment
 
@@ -51,15 +69,22 @@ The Makefile sets what the tools need, so that `make` alone works.
 | `PDK` | `ihp-sg13g2` | ngspice's kit set-up |
 | `PYTHON_EXE` | `/opt/eda/bin/python3` unless set | the kit's KLayout scripts |
 | `TCLLIBPATH` | the tree's `lib/` | any tclsh that loads the `gonmix` package |
+| `KLAYOUT_PATH` | `$PDK_ROOT/ihp-sg13g2/libs.tech/klayout` | the device script |
 
 The tests, the netlist writer and the device script find `lib/` from their
-own path, so they also run outside make once `PDK_ROOT` is set.
+own path, so they also run outside make once `PDK_ROOT` is set. The device
+script also needs `KLAYOUT_PATH`, which the Makefile sets to
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, since KLayout loads the kit's
+PCells from there when it starts. Without the kit, the tests that need it
+are skipped and the runner counts one failure that names what is missing.
 
 ```
 export PDK_ROOT=/opt/pdk
 tclsh tests/all.tcl                      # every test file
 tclsh tests/all.tcl -file sizes.test     # one file
 tclsh lib/gonmix/netlist.tcl designs/mixer/sizes.tcl /tmp/mixer_core.spice
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py \
+    -rd sizes=designs/mixer/sizes.tcl -rd output=/tmp/devices.gds
 ```
 
 ## Layout of the tree
