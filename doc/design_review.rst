@@ -584,9 +584,14 @@ and the test that covers it, which fails without the fix.
        LVS before the fix.
      - LVS of ``mixer_range_short_chain`` in every ``signoff run``. The
        sample's result, with the run that made it, is in
-       ``doc/runs/sizes_sample.txt``, and a second draw of 120 with seed 2
-       in ``doc/runs/sizes_sample_seed2.txt``. The sample runs outside CI,
-       since a random draw is a score and not a gate.
+       ``doc/runs/sizes_sample.txt``, 40 of 40 passing on commit
+       ``0d24c73``. A second draw of 120 with seed 2, in
+       ``doc/runs/sizes_sample_seed2.txt``, passed 119. Its one DRC
+       failure, on sample 43, is the kit's recommended bound of 4000
+       npn13G2 emitters a chip, which signoff counts over the 120 cells
+       placed side by side in one layout for the check, 8516 emitters in
+       all, where the largest cell holds 149. The sample runs outside
+       CI, since a random draw is a score and not a gate.
    * - V2
      - A failed build deleted the last good layout, against the Makefile's
        own comment, and the error named neither the problem nor its place.
