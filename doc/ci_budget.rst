@@ -80,6 +80,60 @@ The timed run before this issue, on commit ``092e3aa`` with no other run
 on the machine, took 524 s in all, with a spec check of 434 s. The same
 conv and idle runs took 28.7 s and 13.9 s there.
 
+Wire resistance
+---------------
+
+Since commit ``536ad0a`` sign-off extracts the core with its wire
+resistance and runs KLU at a relative pivot threshold of 1e-2 (the core's
+page, section Wire resistance). The timed ``.ci/run`` on a clean clone of commit
+``536ad0a`` under ``taskset -c 0,1`` ended with SIGNOFF PASS after 3416 s,
+56.9 minutes, with 823 tests passed and a spec check of 3273 s. That is
+over the 45 minutes that we budget, though under the 60 of CI. For its
+first 32 minutes a whole capacitance-only sign-off run held cores 2 to 4,
+so the figure is high by an amount that we did not measure. The timed run
+of commit ``0d24c73``, before the wire resistance, took 2731 s beside up to
+six cores of other runs. The budget stands as ``gonmix:ci:budget`` in
+``signoff/pending`` until a run with no other beside it shows where it
+lies and the levers of this document bring it under 45 minutes.
+
+Runs of the compression bench at tt on the extracted core gave the cost of
+the wire resistance and of the tail's finger count. Each is ``signoff sim``
+of the bench with ``--samples 0 -j 2`` on two cores of its own, at
+``pivrel=1``, three at once while a timed run held two other cores, on a
+clone of commit ``a58e63a`` whose drawable rule let the tail's finger
+width up to 50 um. The area is the cell's bounding box from ``signoff run
+--only drc,lvs``, which passed for each.
+
+.. list-table:: Compression at tt against the tail's fingers
+   :header-rows: 1
+
+   * - tail
+     - area
+     - capacitance only
+     - with wire resistance
+   * - 34 fingers of 10 um
+     - 4442.3 um2
+     - 377 s
+     - 385 s
+   * - 17 fingers of 20 um
+     - 5605.5 um2
+     -
+     - 300 s
+   * - 8 fingers of 42.5 um
+     - 8222.7 um2
+     - 234 s
+     - 245 s
+
+The wire resistance adds 2 to 5 % to the run. Fewer, wider fingers would
+save up to a third of it, but the kit's PCell library gives sg13_hv_nmos a
+greatest width of 10 um (``nmosHV_maxW`` in its technology file), the SG13G2
+Process Specification (section 2.4) gives the HV NMOS's figures for widths
+of 0.3 to 10 um, and ``drawable-kit-mos`` in ``tests/drawable.test`` holds the
+drawable rule's finger widths to it. The tail's 34 fingers of 10 um are
+the fewest that the kit allows, so we did not widen the rule. A tail of
+wider fingers would also grow the core, since the mirror's row sets its
+height.
+
 Spec stage
 ----------
 

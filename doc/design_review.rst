@@ -111,11 +111,10 @@ Findings of the design review
        with a metal3 plate, and the two resistors' lower ends with a metal2
        and metal3 plate, with cuts along the whole resistor ends. The gain
        and net resistances before and after are in the mixer_core page,
-       section Wire resistance. The finalists' extraction belongs to the
-       search.
-     - The pex check and the spec rows in every ``signoff run``. The
-       wire-resistance run is ``signoff sim doc/runs/mixer_rc.toml conv
-       --corner slow_hot``. The finalists' figures come with the design by
+       section Wire resistance. Sign-off now simulates every row with the
+       wire resistance. The finalists' extraction belongs to the search.
+     - The pex check and the spec rows in every ``signoff run``, which
+       extracts the core with its wire resistance. The finalists' figures come with the design by
        simulation (``gonmix:sizing:search``).
    * - R7
      - The locked ``mixer:*`` row never has to go, so a met row that is

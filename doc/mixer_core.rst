@@ -170,6 +170,11 @@ and e2 and 7 fF to c1 and c2.
 Figures at each corner
 ----------------------
 
+The figures of this section are those of the core with capacitance only,
+as sign-off extracted it before it took the wire resistance. The
+signed-off figures with wire resistance stand beside them in the section
+Wire resistance.
+
 The figures below come from the timed ``.ci/run`` on a clean clone of
 commit ``d1e27e6`` that the document titled "CI budget" gives, which ran
 the whole ``signoff run signoff/mixer.toml`` on the extracted core
@@ -669,29 +674,142 @@ no imbalance.
 Wire resistance
 ---------------
 
-Sign-off extracts capacitance only. We also extract the core with wire
-resistance, with ``doc/runs/mixer_rc.toml``, a copy of the mixer_core cell
-and the benches of ``signoff/mixer.toml`` with ``parasitics = "rc"``, and
-run the conv bench at slow_hot, the corner of least gain, with ``signoff
-sim doc/runs/mixer_rc.toml conv --corner slow_hot``. On commit ``b8b2f27``,
-with one transistor a side and the 50 ns benches, this reads 11.08 dB,
-against 11.31 dB with capacitance alone (``signoff sim signoff/mixer.toml
-conv --corner slow_hot`` on the same clone). On the layout of four units a
-side the run gave no figure: the same signoff sim on the working tree that became
-commit ``ea3b842`` ended at its time-out of 30 minutes, and the same deck
-run again with ngspice alone, with trap and with gear at 3 ps, had not
-ended after 22 minutes of one core each, when we stopped both. The gain
-with wire resistance of the present layout is therefore not measured.
+Sign-off extracts the core with its wire resistance, ``parasitics = "rc"``
+in ``signoff/mixer.toml``, and runs every bench on that netlist. The range
+cells keep the default extraction, capacitance only, since no bench
+simulates them.
 
-The first layout, before the emitter and tail plates, is that of commit
-``cb8e1d5``, the parent of the commit that brought in the plates. The same
-configuration and run on a clone of that commit read 8.59 dB. The single
+The extraction leaves the rppd body pins on vss wiring 120 to 1600 ohm from
+the net's root. With those paths in the matrix, KLU at ngspice's default
+relative pivot threshold of 1e-3 picks pivots that solve the core a few
+millivolts wrongly, Newton fails within its steps, and the step falls to
+about 0.1 ps. This is why no transient of the RC netlist ended before. The
+sign-off options therefore set ``pivrel=1e-2``. In the first 0.5 ns of the
+conv deck at slow_hot the core then takes 260 accepted steps, as it does
+at ``pivrel=1``, where the default threshold reaches 1000 steps at
+0.10 ns. ``tests/rc.test`` holds both counts (``rc-steps-signoff`` and
+``rc-steps-default``), one run to 0.5 ns and the other stopped at 1000
+steps.
+
+A threshold of 1 is no choice. The whole sign-off run with capacitance
+only and ``pivrel=1``, on a clone of commit ``a58e63a`` with that option
+added, gave no value for 25 of the 40 idle mismatch samples, whose
+operating point failed on a singular matrix. Its figures at the seven
+corners moved by 1e-4 or less from the timed run of commit ``0d24c73``,
+except IIP3 by up to 0.008 dB. At ``1e-2`` and ``1e-3`` the first failing
+sample, tt_sample_1, finds its operating point and at ``0.1`` and ``0.5``
+it does not (``ngspice -b`` on that run's deck with the option line
+changed).
+
+At ``pivrel=1e-2`` the capacitance-only figures do not move. The whole
+sign-off run with capacitance only, on a clone of commit ``536ad0a`` with
+``parasitics = "rc"`` removed, printed every figure of every corner and
+the leakage statistic of the 40 samples equal, to all their digits, to the
+timed run of commit ``0d24c73``, which ran at the default threshold.
+
+The table gives each figure with capacitance only, from the timed
+``.ci/run`` of commit ``0d24c73``, beside the signed-off figure with wire
+resistance, from the timed ``.ci/run`` of commit ``536ad0a``. The CI budget
+gives both runs.
+
+Each cell gives the figure with capacitance only, then the one with wire
+resistance. The leakage statistic of the 40 samples at tt reads -42.16 dBm
+and -42.62 dBm. The wire resistance takes 0.28 to 0.41 dB off the gain and
+0.03 to 0.06 GHz off the bandwidth, and raises P1dB by 0.09 to 0.46 dB,
+since the wiring adds to the degeneration. Every binding row stays met.
+The whole run with wire resistance at ``pivrel=1``, on a clone of commit
+``a58e63a`` with both changes of sign-off, read every figure within
+0.007 dB or its equal of these.
+
+.. list-table:: Extracted core, capacitance only and with wire resistance
+   :header-rows: 1
+
+   * - corner
+     - gain_db
+     - p1db_dbm
+     - if_bw_ghz
+     - idd_ma
+     - lo_leak_dbm
+     - vce_max_v
+     - iip3_dbm
+     - rf_rl_db
+   * - tt
+     - 12.38, 12.03
+     - -9.61, -9.24
+     - 2.694, 2.650
+     - 3.586, 3.573
+     - -87.6, -87.5
+     - 1.005, 0.991
+     - -0.79, -0.39
+     - 11.36, 11.75
+   * - tt_cold
+     - 13.06, 12.68
+     - -10.55, -10.13
+     - 2.706, 2.664
+     - 3.586, 3.573
+     - -88.5, -88.2
+     - 1.065, 1.051
+     - -1.99, -1.52
+     - 11.51, 11.90
+   * - tt_hot
+     - 11.41, 11.12
+     - -8.53, -8.34
+     - 2.651, 2.603
+     - 3.585, 3.574
+     - -86.9, -86.8
+     - 0.921, 0.908
+     - 0.82, 1.15
+     - 11.17, 11.58
+   * - slow_cold
+     - 13.05, 12.70
+     - -10.13, -9.76
+     - 2.495, 2.462
+     - 3.482, 3.469
+     - -85.9, -85.6
+     - 1.110, 1.095
+     - -1.80, -1.49
+     - 10.97, 11.29
+   * - slow_hot
+     - 11.30, 11.02
+     - -8.09, -8.00
+     - 2.460, 2.421
+     - 3.446, 3.431
+     - -85.5, -85.4
+     - 1.060, 1.048
+     - 0.95, 1.35
+     - 10.76, 11.09
+   * - fast_cold
+     - 13.11, 12.70
+     - -11.18, -10.72
+     - 2.960, 2.909
+     - 3.675, 3.661
+     - -89.4, -88.8
+     - 1.038, 1.024
+     - -4.36, -3.76
+     - 12.11, 12.59
+   * - fast_hot
+     - 11.40, 11.08
+     - -8.91, -8.75
+     - 2.894, 2.834
+     - 3.667, 3.656
+     - -88.8, -88.8
+     - 0.844, 0.830
+     - 0.03, 0.42
+     - 11.61, 12.13
+
+Wire resistance was first run outside sign-off, with a copy of the core's
+cell and benches that set ``parasitics = "rc"``, as ``signoff sim`` of
+conv at slow_hot. The first layout, before the emitter and tail plates, is
+that of commit ``cb8e1d5``, the parent of the commit that brought in the
+plates. It read 8.59 dB there, and 11.08 dB on commit ``b8b2f27``, with
+the plates and one transistor a side, against 11.31 dB with capacitance
+only. The single
 cuts of that layout put the resistance of the table below into each emitter
 wire and across the tail between the two degeneration resistors, where it
 adds straight to the differential degeneration.
 
 The net resistances come from ``tclsh doc/runs/wire_resistance.tcl`` on the
-netlist that ``signoff extract doc/runs/mixer_rc.toml`` writes at each
+netlist that ``signoff extract`` wrote with wire resistance at each
 commit. It solves the net's wire resistors for the resistance between two
 of its nodes. The root node of a net is where the extraction puts the
 npn13G2 pins and the port. The emitter plate across four units adds
@@ -728,4 +846,4 @@ npn13G2 pins and the port. The emitter plate across four units adds
 
 This extraction puts every npn13G2 pin on its net's root node, so base and
 collector wiring has no resistance in it. The c1 and c2 nets get none at
-all. Only slow_hot was run with wire resistance.
+all.
