@@ -92,9 +92,10 @@ over the 45 minutes that we budget, though under the 60 of CI. For its
 first 32 minutes a whole capacitance-only sign-off run held cores 2 to 4,
 so the figure is high by an amount that we did not measure. The timed run
 of commit ``0d24c73``, before the wire resistance, took 2731 s beside up to
-six cores of other runs. The budget stands as ``gonmix:ci:budget`` in
-``signoff/pending`` until a run with no other beside it shows where it
-lies and the levers of this document bring it under 45 minutes.
+six cores of other runs. The budget is therefore not shown to hold with
+wire resistance. A timed run with no other beside it, and the levers of
+this document where it is still over, are still to come. The pending list
+can't hold this, since its rows come from the locked list.
 
 Runs of the compression bench at tt on the extracted core gave the cost of
 the wire resistance and of the tail's finger count. Each is ``signoff sim``
