@@ -6,8 +6,9 @@ export TCLLIBPATH = $(CURDIR)/lib
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+JOBS ?= 2
 
-.PHONY: design build view test signoff check reference clean
+.PHONY: design build view test signoff check process reference clean
 
 design: build
 
@@ -51,8 +52,15 @@ test:
 signoff:
 	signoff run signoff/mixer.toml
 
+# Process file
+# Characterised again from the kit and compared with the committed file to
+# the printed digit, so that a change of kit or deck shows as a diff.
+process:
+	bin/gonmix characterise -j $(JOBS) --out build/process/sg13g2.process --runs build/characterise
+	diff -u designs/process/sg13g2.process build/process/sg13g2.process
+
 # The pending list is printed whatever signoff says, and make fails when it fails.
-check: build
+check: build process
 	tclsh tests/all.tcl
 	signoff run signoff/mixer.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -63,7 +71,6 @@ check: build
 # benches/dft.tcl, then each figure beside the other. signoff sim exits
 # non-zero when a row is missed, which is no concern here. The comparison
 # fails on any figure missing or beyond its bound.
-JOBS ?= 2
 REFERENCE_BENCHES = conv idle compression twotone match
 reference: build
 	rm -rf build/reference

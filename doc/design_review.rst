@@ -59,9 +59,10 @@ Findings of the design review
        copies of the rule that let a bad size through:
        ``layout-devices-pcell-message`` (rppd l 0.49 um),
        ``layout-devices-unknown-key``, ``layout-devices-gate-snapped`` and
-       ``layout-devices-finger-snapped``. The process file's drawable
-       ranges come with ``gonmix characterise``
-       (``gonmix:process:characterise``).
+       ``layout-devices-finger-snapped``. The process file records the
+       kit's drawable ranges from its PCell technology file, and
+       ``characterise-drawable-inside-kit`` in
+       ``tests/characterise.test`` holds the drawable rule inside them.
    * - R3
      - Search, datasheet, twelve compression steps, Monte Carlo and both
        layout variants in CI came to 65 minutes on 2 cores.
@@ -396,9 +397,11 @@ are no figures of ``mixer_core``. The later change of idle to gear at
      - low
      - The supply current row has 0.3 mA of margin. The V_CE guard is
        judged by hbt_vce at every corner, with 0.12 V of margin at
-       slow_cold. The process file is to characterise the mirror device at
-       each finger width that the mirror uses.
-     - The hbt_vce row, ``gonmix:process:characterise``.
+       slow_cold. The process file characterises the mirror device at
+       widths of 1, 2.5, 5 and 10 um and lengths of 1 and 2 um at every
+       process and temperature.
+     - The hbt_vce row, ``designs/process/sg13g2.process``, which ``make
+       process`` regenerates and compares.
    * - U6
      - Four units of Nx = 2 per side could cost f_T, capacitance or gain
        against one Nx = 8.

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "conversion_gain"
+min = 10

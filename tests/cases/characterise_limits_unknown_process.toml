@@ -1,0 +1,4 @@
+[[corner]]
+name = "skewed"
+process = "sf"
+temp = 27

@@ -8,7 +8,10 @@ double-balanced downconverter on a 3.3 V supply. Its specification is
 `signoff/pending`.
 
 The first cut is sized by hand in `designs/mixer/sizes.tcl`. The sizing engine
-(`gonmix characterise`, theory and search) comes with later issues.
+starts with `bin/gonmix characterise`, which fills the process file
+`designs/process/sg13g2.process` from short ngspice runs of the kit's devices
+(see the document titled "Process file"). Theory and search come with later
+issues.
 
 ## Set-up
 
@@ -28,9 +31,10 @@ while they stand. No release is cut while the list holds a row.
 | command | what it does | time on 2 cores |
 |---|---|---|
 | `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` (`make build` is the same) | 11 s |
+| `make process` | `bin/gonmix characterise -j 2` into `build/process/`, then a diff against the committed process file | 6 s |
 | `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 85 s |
 | `make signoff` | `signoff run signoff/mixer.toml` on the views as built | 55 min |
-| `make check` | exactly what CI runs: the build, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 57 min |
+| `make check` | exactly what CI runs: the build, `make process`, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 57 min |
 | `make reference` | outside CI: conv, idle, compression, twotone and match at every corner, and conv and idle at two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 51 min with `JOBS=6` on 6 cores |
 | `make view SIZES=FILE CELL=NAME FOLDER=FOLDER` | one cell's netlist and layout from a sizes file, in `FOLDER/NAME.spice` and `FOLDER/NAME.gds`, as `make design` draws the core and each range cell | 3 s |
 | `make clean` | removes `build/` | |
@@ -94,10 +98,13 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/device
 | folder | holds |
 |---|---|
 | `designs/mixer/` | the sizes of the core |
-| `lib/gonmix/` | the Tcl package, one file a step: the drawable rule, the sizes reader, the netlist writer |
+| `designs/process/` | the process file that `bin/gonmix characterise` writes |
+| `bin/` | the `gonmix` command |
+| `characterise/` | the ngspice decks of `gonmix characterise` |
+| `lib/gonmix/` | the Tcl package, one file a step: the drawable rule, the sizes reader, the netlist writer, the characterisation |
 | `cells/` | the netlist written from the sizes |
 | `layout/` | the device script (KLayout) and the core's layout script (Magic) |
 | `benches/` | the ngspice benches, their post script, and the deck writer, comparison and configuration of the reference run |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the Tcl unit tests, with our inputs in `tests/cases/`, among them the sizes files of the range cells |
+| `tests/` | the Tcl unit tests, with our inputs in `tests/cases/`, among them the sizes files of the range cells, and rows of the kit's process specification in `tests/fixtures/` |
 | `doc/` | the design review, the CI budget and the core's figures, with the configurations and scripts of the runs behind them in `doc/runs/` |
