@@ -85,17 +85,57 @@ Wire resistance
 
 Since commit ``536ad0a`` sign-off extracts the core with its wire
 resistance and runs KLU at a relative pivot threshold of 1e-2 (the core's
-page, section Wire resistance). The timed ``.ci/run`` on a clean clone of commit
-``536ad0a`` under ``taskset -c 0,1`` ended with SIGNOFF PASS after 3416 s,
-56.9 minutes, with 823 tests passed and a spec check of 3273 s. That is
-over the 45 minutes that we budget, though under the 60 of CI. For its
-first 32 minutes a whole capacitance-only sign-off run held cores 2 to 4,
-so the figure is high by an amount that we did not measure. The timed run
-of commit ``0d24c73``, before the wire resistance, took 2731 s beside up to
-six cores of other runs. The budget is therefore not shown to hold with
-wire resistance. A timed run with no other beside it, and the levers of
-this document where it is still over, are still to come. The pending list
-can't hold this, since its rows come from the locked list.
+page, section Wire resistance). The timed ``.ci/run`` on a clean clone of
+commit ``3015768`` under ``taskset -c 0,1``, with no other sign-off or
+reference run on the machine, ended with SIGNOFF PASS after 3471 s, 57.9
+minutes, with 823 tests passed and a spec check of 3306 s. For 25 s of it,
+characterisation runs of under a second each held cores 6 and 7. That is
+13 minutes over the 45 that we budget, and 2.1 minutes under the 60 of CI.
+The pending list can't hold this, since its rows come from the locked
+list, so it stands here until a lever or a smaller tail brings it back.
+
+.. list-table:: Spec check by bench, with wire resistance
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds a run
+     - seconds in all
+     - against capacitance only
+   * - conv
+     - 7
+     - 43
+     - 306
+     - 27 s a run
+   * - compression
+     - 7
+     - 424
+     - 2972
+     - 301 s a run
+   * - idle
+     - 47
+     - 18
+     - 875
+     - 13 s a run
+   * - twotone
+     - 7
+     - 279
+     - 1959
+     - 200 s a run
+   * - match
+     - 7
+     - 16
+     - 116
+     - 12 s a run
+
+The last column is from the timed run of commit ``d1e27e6`` above. The
+runs add up to 6228 s against 4408 s then, 41 % more. Part of that may be
+the machine, so we ran the compression bench at tt both ways at one time,
+``signoff sim`` with ``--samples 0 -j 1`` on a clone of commit ``3015768``,
+one on core 0 and one on core 1, while six other cores ran other work. The
+ngspice run took 325 s with capacitance only and 425 s with wire
+resistance, 31 % more. The study below, at ``pivrel=1`` and three runs at
+once, had put the cost at 2 to 5 %, which these two runs do not bear out.
 
 Runs of the compression bench at tt on the extracted core gave the cost of
 the wire resistance and of the tail's finger count. Each is ``signoff sim``
@@ -125,8 +165,8 @@ width up to 50 um. The area is the cell's bounding box from ``signoff run
      - 234 s
      - 245 s
 
-The wire resistance adds 2 to 5 % to the run. Fewer, wider fingers would
-save up to a third of it, but the kit's PCell library gives sg13_hv_nmos a
+In that study the wire resistance added 2 to 5 % to the run, against 31 %
+in the paired runs above. Fewer, wider fingers would save up to a third of it, but the kit's PCell library gives sg13_hv_nmos a
 greatest width of 10 um (``nmosHV_maxW`` in its technology file), the SG13G2
 Process Specification (section 2.4) gives the HV NMOS's figures for widths
 of 0.3 to 10 um, and ``drawable-kit-mos`` in ``tests/drawable.test`` holds the
