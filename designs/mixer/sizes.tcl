@@ -14,5 +14,5 @@ set sizes {
     lo_termination {w 4.0 l 0.5}
     lo_replica {units 22}
     rf_replica {units 22}
-    mirror {l 1.0 reference 1 reference_w 10.0 tail 34 tail_w 10.0 bias 1 bias_w 5.0}
+    mirror {l 1.0 reference 1 reference_w 5.0 tail 17 tail_w 10.0 bias 1 bias_w 2.5}
 }

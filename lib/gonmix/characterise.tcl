@@ -67,6 +67,13 @@ proc ::gonmix::characterise::fail {message} {
     return -code error -errorcode {GONMIX CHARACTERISE} $message
 }
 
+proc ::gonmix::characterise::lines_of {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 proc ::gonmix::characterise::condition {device key} {
     variable conditions
     return [dict get $conditions $device $key]
@@ -81,9 +88,7 @@ proc ::gonmix::characterise::corners {path} {
     if {![file readable $path]} {
         fail "$path: cannot read the limits file"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines_of $path]
 
     set tables {}
     set table {}
@@ -234,11 +239,8 @@ proc ::gonmix::characterise::log_error {path} {
     if {![file readable $path]} {
         return "$path: no log"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
     set number 0
-    foreach line $lines {
+    foreach line [lines_of $path] {
         incr number
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [string match "*Unknown model type*" $line]} {
             return "$path:$number: [string trim $line]"
