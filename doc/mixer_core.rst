@@ -43,13 +43,13 @@ over corners and the quad and pair keep their V_CE.
      - 22 load units in series each
    * - mref (mirror reference)
      - sg13_hv_nmos
-     - L = 1 um, 1 finger of 10 um
+     - L = 1 um, 1 finger of 5 um
    * - mtail (tail)
      - sg13_hv_nmos
-     - L = 1 um, 34 fingers of 10 um
+     - L = 1 um, 17 fingers of 10 um
    * - mbias (RF bias source)
      - sg13_hv_nmos
-     - L = 1 um, 1 finger of 5 um
+     - L = 1 um, 1 finger of 2.5 um
 
 The resistor values below come from one DC run of ``doc/runs/rppd.spice``,
 the kit's rppd at tt and 27 C with 1 mV across each resistor (``ngspice -b
@@ -112,7 +112,7 @@ holds q1's four units on the left and q2's on the right, mirrored about the
 middle. Each HBT group has a closed ptap ring tied to vss. The LO
 termination and its bias chain are on the left, the RF termination and its
 chain on the right, and the mirror runs along the bottom in one row for
-each part of the tail, here one row of 34 fingers with the reference at its
+each part of the tail, here one row of 17 fingers with the reference at its
 start and the RF bias source at its end. Devices of unequal finger width in
 a row share one gate top. Sign-off gives the core's area as 4442.3 um2
 against the 20000 um2 of the core_area row (``mixer_core.area_um2`` from
@@ -170,10 +170,11 @@ and e2 and 7 fF to c1 and c2.
 Figures at each corner
 ----------------------
 
-The figures of this section are those of the core with capacitance only,
-as sign-off extracted it before it took the wire resistance. The
-signed-off figures with wire resistance stand beside them in the section
-Wire resistance.
+The figures of this section are those of the core with a tail of 34
+fingers and capacitance only, as sign-off extracted it before it took the
+wire resistance. The figures with wire resistance stand beside them in the
+section Wire resistance, and those of the present tail of 17 fingers in
+the section Tail of 17 fingers.
 
 The figures below come from the timed ``.ci/run`` on a clean clone of
 commit ``d1e27e6`` that the document titled "CI budget" gives, which ran
@@ -689,7 +690,9 @@ conv deck at slow_hot the core then takes 260 accepted steps, as it does
 at ``pivrel=1``, where the default threshold reaches 1000 steps at
 0.10 ns. ``tests/rc.test`` holds both counts (``rc-steps-signoff`` and
 ``rc-steps-default``), one run to 0.5 ns and the other stopped at 1000
-steps.
+steps. With the tail of 17 fingers the default threshold also takes 260
+steps to 0.5 ns, so ``rc-steps-default`` fails and stands as the listed
+miss ``gonmix:miss:rc-steps-default``. The sign-off keeps ``pivrel=1e-2``.
 
 A threshold of 1 is no choice. The whole sign-off run with capacitance
 only and ``pivrel=1``, on a clone of commit ``a58e63a`` with that option

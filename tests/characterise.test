@@ -670,6 +670,7 @@ proc gonmix {args} {
     set code 0
     if {$status} {
         set code [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
     }
     return [list $code $output]
 }
@@ -699,6 +700,211 @@ test characterise-command-no-kit {a kit that is not there stops the command and 
     set ::env(PDK_ROOT) $saved
     list $code [string match "*no /nokit/*" $output] [file exists $out]
 } -result {1 1 0}
+
+# Cases that breaking the package's checks one at a time showed were missing
+
+test characterise-corners-refuses-unquoted {a process name without quotes is refused} -body {
+    set folder [scratch unquoted]
+    set path [file join $folder limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nname = \"tt\"\nprocess = tt\ntemp = 27"
+    close $channel
+    string match "*:3: process is not a quoted name" [lindex [refusal {::gonmix::characterise::corners $path}] 1]
+} -result 1
+
+test characterise-corners-refuses-no-name {a corner without a name is refused} -body {
+    set folder [scratch no_name]
+    set path [file join $folder limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nprocess = \"tt\"\ntemp = 27"
+    close $channel
+    string match "*:1: the corner has no name" [lindex [refusal {::gonmix::characterise::corners $path}] 1]
+} -result 1
+
+proc one_run {deck folder {temperature 27}} {
+    dict create process tt temperature $temperature deck $deck \
+        sections {mos mos_tt res res_typ hbt hbt_typ} folder $folder
+}
+
+test characterise-prepare-one-thread {each run folder starts ngspice on one thread} -constraints kit -body {
+    set folder [file join [scratch prepare] run]
+    ::gonmix::characterise::prepare [one_run npn_gummel $folder] $pdk_root
+    lindex [split [read_text [file join $folder .spiceinit]] \n] 0
+} -result {set num_threads=1}
+
+test characterise-run-no-deck {a deck that is not there is refused} -constraints kit -body {
+    set runs [list [one_run no_such_deck [file join [scratch no_deck] run]]]
+    string match "no deck */no_such_deck.spice" [lindex [refusal {::gonmix::characterise::run $runs 1 $pdk_root {apply {{line} {}}}}] 1]
+} -result 1
+
+proc log_with {lines} {
+    set path [file join [scratch log_with] run.log]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    ::gonmix::characterise::log_error $path
+}
+
+test characterise-log-fatal {a fatal line is an error} -body {
+    string match "*run.log:2: Fatal: out of memory" [log_with {Circuit "Fatal: out of memory"}]
+} -result 1
+
+test characterise-log-no-error {a line that counts no errors is not an error} -body {
+    log_with {Circuit {Note: 0 errors, 0 warnings}}
+} -result {}
+
+test characterise-log-unknown-model {a model that ngspice ignores is an error} -body {
+    string match "*run.log:1: Unknown model type npn13G2 - ignored" [log_with {{Unknown model type npn13G2 - ignored}}]
+} -result 1
+
+test characterise-run-at-most-jobs {no more runs than the job count are under way} -constraints kit -body {
+    set ::gonmix::characterise::deck_folder $cases
+    set folder [scratch at_most]
+    set runs [lmap temperature {-40 27 125} {one_run characterise_quiet [file join $folder $temperature] $temperature}]
+    set ::running {}
+    ::gonmix::characterise::run $runs 1 $pdk_root {apply {{line} {lappend ::running [dict get $::gonmix::characterise::state running]}}}
+    set ::gonmix::characterise::deck_folder [file join $root characterise]
+    set ::running
+} -result {0 0 0}
+
+test characterise-run-stops-after-failure {no run starts once one has failed} -constraints kit -body {
+    set ::gonmix::characterise::deck_folder $cases
+    set folder [scratch stops]
+    set runs [list [one_run characterise_error [file join $folder error]] [one_run characterise_quiet [file join $folder quiet]]]
+    set result [refusal {::gonmix::characterise::run $runs 1 $pdk_root {apply {{line} {}}}}]
+    set ::gonmix::characterise::deck_folder [file join $root characterise]
+    list [string match "*characterise_error*" [lindex $result 1]] [file exists [file join $folder quiet]]
+} -result {1 0}
+
+test characterise-run-exit-status {an ngspice run that exits non-zero fails without an error line} -constraints kit -body {
+    set ::gonmix::characterise::deck_folder $cases
+    set runs [list [one_run characterise_exit [file join [scratch exit] run]]]
+    set result [refusal {::gonmix::characterise::run $runs 1 $pdk_root {apply {{line} {}}}}]
+    set ::gonmix::characterise::deck_folder [file join $root characterise]
+    string match "*characterise_exit.spice: ngspice failed*" [lindex $result 1]
+} -result 1
+
+test characterise-run-first-failure {the failure raised is the first to end} -constraints kit -body {
+    set ::gonmix::characterise::deck_folder $cases
+    set folder [scratch first]
+    set runs [lmap temperature {-40 27} {one_run characterise_error [file join $folder $temperature] $temperature}]
+    set ::lines {}
+    set result [refusal {::gonmix::characterise::run $runs 2 $pdk_root {lappend ::lines}}]
+    set ::gonmix::characterise::deck_folder [file join $root characterise]
+    regexp {runs, (tt -?[0-9]+ C characterise_error)$} [lindex $::lines 0] -> first
+    string match "$first: *" [lindex $result 1]
+} -result 1
+
+test characterise-crossing-last-point {a target at the last point is reached there} -body {
+    format %.6g [::gonmix::characterise::crossing {0 1 2} {1e-6 1e-5 1e-4} 1e-4]
+} -result 2
+
+test characterise-crossing-from-zero {a sweep from zero current is refused as starting above} -body {
+    lindex [refusal {::gonmix::characterise::crossing {0 1} {0 1e-4} 1e-5}] 1
+} -result {the sweep starts above 1e-5}
+
+test characterise-early-flat {a flat output curve is refused} -body {
+    set folder [scratch early_flat]
+    write_table $folder output.dat [dict create v-sweep {0.7 0.9 1.1} ic1 {1e-6 1e-6 1e-6} ic2 {1 1 1} ic4 {1 1 1} ic8 {1 1 1}]
+    lindex [refusal {::gonmix::characterise::early $folder}] 1
+} -result {the output slope of Nx = 1 is 0.0, where it must be positive}
+
+test characterise-ac-two-files {an AC folder with two bias files is refused} -body {
+    set folder [scratch ac_two]
+    synthetic_ac $folder 1
+    foreach index {3 4 5} {
+        file delete [file join $folder ac1_$index.dat] [file join $folder ac40_$index.dat]
+    }
+    string match "*2 files ac1_*.dat*" [lindex [refusal {::gonmix::characterise::ac $folder}] 1]
+} -result 1
+
+test characterise-ac-other-bias {1 GHz and 40 GHz files of one index at other biases are refused} -body {
+    set folder [scratch ac_other]
+    synthetic_ac $folder 2
+    set path [file join $folder ac40_2.dat]
+    set text [read_text $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string map {7.0000000000e-01 7.5000000000e-01} $text]
+    close $channel
+    string match "*of one index are at other V_BE" [lindex [refusal {::gonmix::characterise::ac $folder}] 1]
+} -result 1
+
+test characterise-temperature-coefficients-four {four temperatures are refused} -body {
+    lindex [refusal {::gonmix::characterise::temperature_coefficients {-40 1 27 2 85 3 125 4} 27}] 0
+} -result CHARACTERISE
+
+test characterise-micrometres-no-unit {a kit length without its unit is refused} -body {
+    lindex [refusal {::gonmix::characterise::micrometres 0.5}] 1
+} -result {'0.5' is not a length in um}
+
+test characterise-spread-missing-temperature {a slow temperature without its fast run is a problem} -body {
+    set results [spread 286 234 0.9e-17 1.4e-17]
+    dict set results ss 85 [dict get $results ss 27]
+    ::gonmix::characterise::spread_problems $results
+} -result {{no ff run at 85 C}}
+
+test characterise-spread-no-fast-corner {a spread without the fast corner is a problem} -body {
+    ::gonmix::characterise::spread_problems [dict remove [spread 286 234 0.9e-17 1.4e-17] ff]
+} -result {{no ff corner to compare}}
+
+# The command's own steps with the runs and the figures stubbed, so that
+# the refusals that follow them are reached
+proc stubbed {script} {
+    rename ::gonmix::characterise::run ::gonmix::characterise::run_real
+    proc ::gonmix::characterise::run {args} {}
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::gonmix::characterise::run {}
+        rename ::gonmix::characterise::run_real ::gonmix::characterise::run
+    }
+}
+
+test characterise-command-reading-refused {a run folder without its tables stops the command and writes nothing} -constraints kit -body {
+    set out [file join [scratch reading] sg13g2.process]
+    set result [stubbed {refusal {::gonmix::characterise::characterise $limits $out [scratch reading_runs] 1 $pdk_root}}]
+    list [string match "*/tt_m40: no waveform file*" [lindex $result 1]] [file exists $out]
+} -result {1 0}
+
+test characterise-command-spread-refused {one temperature of the wrong sense stops the command and writes nothing} -constraints kit -body {
+    set out [file join [scratch spread] sg13g2.process]
+    rename ::gonmix::characterise::figures ::gonmix::characterise::figures_real
+    proc ::gonmix::characterise::figures {folder temperature} {
+        set process [lindex [split [file tail $folder] _] 0]
+        set values [dict create npn13G2 [process npn13G2 $process $temperature] rppd [process rppd $process $temperature] \
+            sg13_hv_nmos [process sg13_hv_nmos $process $temperature]]
+        if {$process eq "ss" && $temperature == 27} {
+            dict set values rppd sheet_ohm 200
+        }
+        return $values
+    }
+    set result [stubbed {refusal {::gonmix::characterise::characterise $limits $out [scratch spread_runs] 1 $pdk_root}}]
+    rename ::gonmix::characterise::figures {}
+    rename ::gonmix::characterise::figures_real ::gonmix::characterise::figures
+    list [string match "*spread has the wrong sense*" [lindex $result 1]] [file exists $out]
+} -result {1 0}
+
+test characterise-command-odd-arguments {an option without its value is refused with the usage} -body {
+    lassign [gonmix characterise -j] code output
+    list $code [string match "usage: gonmix characterise*" $output]
+} -result {2 1}
+
+test characterise-command-default-jobs {the default job count runs, as far as the missing ngspice} -body {
+    set out [file join [scratch default_jobs] sg13g2.process]
+    set saved $::env(PATH)
+    set ::env(PATH) [file dirname [info nameofexecutable]]
+    lassign [gonmix characterise --out $out --runs [scratch default_jobs_runs]] code output
+    set ::env(PATH) $saved
+    list $code [string match "*ngspice is not on PATH*" $output] [file exists $out]
+} -result {1 1 0}
+
+test characterise-command-no-pdk-root {the command without PDK_ROOT is refused} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    lassign [gonmix characterise] code output
+    set ::env(PDK_ROOT) $saved
+    list $code $output
+} -result {1 {gonmix characterise: PDK_ROOT is not set}}
 
 file delete -force $scratch_root
 cleanupTests
