@@ -166,14 +166,71 @@ width up to 50 um. The area is the cell's bounding box from ``signoff run
      - 245 s
 
 In that study the wire resistance added 2 to 5 % to the run, against 31 %
-in the paired runs above. Fewer, wider fingers would save up to a third of it, but the kit's PCell library gives sg13_hv_nmos a
-greatest width of 10 um (``nmosHV_maxW`` in its technology file), the SG13G2
-Process Specification (section 2.4) gives the HV NMOS's figures for widths
-of 0.3 to 10 um, and ``drawable-kit-mos`` in ``tests/drawable.test`` holds the
-drawable rule's finger widths to it. The tail's 34 fingers of 10 um are
-the fewest that the kit allows, so we did not widen the rule. A tail of
-wider fingers would also grow the core, since the mirror's row sets its
-height.
+in the paired runs above. Fewer, wider fingers would save up to a third of
+it, but the kit's PCell library gives sg13_hv_nmos a greatest width of
+10 um (``nmosHV_maxW`` in its technology file), the SG13G2 Process
+Specification (section 2.4) gives the HV NMOS's figures for widths of 0.3
+to 10 um, and ``drawable-kit-mos`` in ``tests/drawable.test`` holds the
+drawable rule's finger widths to it. We therefore did not widen the rule. A
+tail of wider fingers would also grow the core, since the mirror's row
+sets its height.
+
+Tail of 17 fingers
+------------------
+
+Since commit ``b6f45c4`` the tail has 17 fingers of 10 um at the same
+current, with the reference and the RF bias source at half their width
+(the core's page, section Tail of 17 fingers). Under the same load, one
+compression run at tt took 276 s with 17 fingers against 409 s with 34,
+each ``signoff sim`` on core 2 while cores 3 to 5 each ran one other
+ngspice run. A tail of 12 fingers took 274 s, no less.
+
+The timed ``.ci/run`` on a clean clone of commit ``b6f45c4`` under
+``taskset -c 0,1`` ended with SIGNOFF PASS after 2851 s, 47.5 minutes,
+with 891 tests passed and one listed miss, and a spec check of 2670 s.
+For about 3 minutes of its start, unit tests of the characterisation ran
+on cores 6 and 7. That is 10.4 minutes less than with 34 fingers, but
+still 2.5 minutes over the 45 that we budget.
+
+.. list-table:: Spec check by bench, 17 tail fingers, with wire resistance
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds a run
+     - seconds in all
+     - with 34 fingers
+   * - conv
+     - 7
+     - 32
+     - 224
+     - 43 s a run
+   * - compression
+     - 7
+     - 315
+     - 2206
+     - 424 s a run
+   * - idle
+     - 47
+     - 16
+     - 791
+     - 18 s a run
+   * - twotone
+     - 7
+     - 239
+     - 1677
+     - 279 s a run
+   * - match
+     - 7
+     - 13
+     - 92
+     - 16 s a run
+
+The runs add up to 4990 s against 6228 s, 20 % less. The levers of the
+section Budget left below, the compression bench's LO-alone transient over
+a 5 ns record and the two-tone bench's two levels in one transient, would
+save about 2 minutes each by the estimate there, scaled to these runs.
+Neither is taken yet, and the budget is not met.
 
 Spec stage
 ----------

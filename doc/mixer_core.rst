@@ -850,3 +850,146 @@ npn13G2 pins and the port. The emitter plate across four units adds
 This extraction puts every npn13G2 pin on its net's root node, so base and
 collector wiring has no resistance in it. The c1 and c2 nets get none at
 all.
+
+Tail of 17 fingers
+------------------
+
+With wire resistance, the timed CI run of the 34-finger tail took 13
+minutes more than the 45 that we budget (the document titled "CI budget",
+section Wire resistance). The extraction carries the tail as one
+sg13_hv_nmos instance a finger, and the kit's model covers fingers of at
+most 10 um, so the tail now has 17 fingers of 10 um. The reference device
+and the RF bias source take half their width, 5 um and 2.5 um, which
+keeps the mirror's width ratios. Sign-off gives the core's area as
+4442.3 um2 as before, and drc and lvs pass.
+
+The figures below are the signed-off figures of the timed ``.ci/run`` of
+commit ``b6f45c4``, beside those of the 34-finger tail from the timed
+``.ci/run`` of commit ``3015768``. Both extract the core with wire
+resistance and both ended with SIGNOFF PASS. Each cell gives the
+34-finger figure, then the 17-finger one.
+
+.. list-table:: Extracted core with wire resistance, 34 and 17 tail fingers
+   :header-rows: 1
+
+   * - corner
+     - gain_db
+     - p1db_dbm
+     - if_bw_ghz
+     - idd_ma
+     - vce_max_v
+     - iip3_dbm
+     - rf_rl_db
+   * - tt
+     - 12.03, 11.85
+     - -9.24, -9.68
+     - 2.650, 2.654
+     - 3.573, 3.504
+     - 0.991, 1.003
+     - -0.39, -1.07
+     - 11.75, 11.76
+   * - tt_cold
+     - 12.68, 12.46
+     - -10.13, -10.76
+     - 2.664, 2.667
+     - 3.573, 3.444
+     - 1.051, 1.082
+     - -1.52, -2.39
+     - 11.90, 11.90
+   * - tt_hot
+     - 11.12, 11.00
+     - -8.34, -8.55
+     - 2.603, 2.606
+     - 3.574, 3.551
+     - 0.908, 0.907
+     - 1.15, 0.78
+     - 11.58, 11.59
+   * - slow_cold
+     - 12.70, 12.54
+     - -9.76, -10.29
+     - 2.462, 2.461
+     - 3.469, 3.355
+     - 1.095, 1.132
+     - -1.49, -1.76
+     - 11.29, 11.29
+   * - slow_hot
+     - 11.02, 10.91
+     - -8.00, -8.08
+     - 2.421, 2.420
+     - 3.431, 3.366
+     - 1.048, 1.052
+     - 1.35, 1.10
+     - 11.09, 11.09
+   * - fast_cold
+     - 12.70, 12.47
+     - -10.72, -11.44
+     - 2.909, 2.911
+     - 3.661, 3.512
+     - 1.024, 1.051
+     - -3.76, -4.62
+     - 12.59, 12.60
+   * - fast_hot
+     - 11.08, 10.92
+     - -8.75, -9.00
+     - 2.834, 2.840
+     - 3.656, 3.623
+     - 0.830, 0.828
+     - 0.42, -0.37
+     - 12.13, 12.14
+
+Every binding row stays met at every corner. The leakage statistic of the
+40 samples at tt reads -40.85 dBm against -42.62 dBm, and the highest LO
+leakage of the corners -85.33 dBm at slow_hot. The margins shrink. P1dB at
+fast_cold keeps 0.56 dB of the 1.28 dB it had, and the highest V_CE,
+1.132 V at slow_cold, keeps 0.068 V of the 0.105 V. The IIP3 stretch row is
+now met at 2 of the 7 corners, against 3.
+
+Two causes are at work. Each finger now carries 197.0 uA at tt where it
+carried 100.6 uA, so the whole tail carries 2.1 % less current, and the
+gain falls by 0.11 to 0.23 dB. The process file gives the narrower
+reference a lower threshold, 0.71229 V at 5 um against 0.72023 V at 10 um
+(tt, 27 C, L = 1 um), which moves the tail's current the same way. The
+tail also runs at a higher overdrive, which leaves it less room to stay
+saturated, and P1dB, which the pair's headroom sets, falls most at the
+cold corners.
+
+.. list-table:: One tail finger at its operating point, idle deck, LO at rest
+   :header-rows: 1
+
+   * - fingers
+     - corner
+     - I_D
+     - V_GS - V_th
+     - V_DS
+     - V_Dsat
+   * - 34
+     - tt
+     - 100.6 uA
+     - 0.442 V
+     - 1.225 V
+     - 0.341 V
+   * - 34
+     - slow_hot
+     - 96.5 uA
+     - 0.524 V
+     - 0.654 V
+     - 0.407 V
+   * - 17
+     - tt
+     - 197.0 uA
+     - 0.610 V
+     - 1.219 V
+     - 0.446 V
+   * - 17
+     - slow_hot
+     - 189.1 uA
+     - 0.744 V
+     - 0.668 V
+     - 0.540 V
+
+At slow_hot the tail stays 0.13 V inside saturation, against 0.25 V with 34
+fingers. A tail of 12 fingers, tried the same way, kept 0.05 V and only
+0.23 dB of P1dB at fast_cold, and saved no more time, so we did not take
+it. A reference of slightly less width would give back the tail's 2.1 %
+of current. We have not tried it, and the search of a later issue will
+size it.
