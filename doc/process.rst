@@ -3,8 +3,9 @@ Process file
 
 ``designs/process/sg13g2.process`` holds the figures of the three devices
 that the mixer uses, npn13G2, rppd and sg13_hv_nmos, as the kit's ngspice
-models give them. The theory step sizes from it, so its figures come from
-this kit and not from textbook constants. ``bin/gonmix characterise``
+models give them. The theory step, which a later issue builds, is to size
+from it, so that its predictions come from this kit and not from textbook
+constants. ``bin/gonmix characterise``
 writes it, and ``make process``, which ``make check`` runs, writes it again
 under ``build/process/`` and compares the two to the printed digit.
 
