@@ -226,11 +226,21 @@ still 2.5 minutes over the 45 that we budget.
      - 92
      - 16 s a run
 
-The runs add up to 4990 s against 6228 s, 20 % less. The levers of the
-section Budget left below, the compression bench's LO-alone transient over
-a 5 ns record and the two-tone bench's two levels in one transient, would
-save about 2 minutes each by the estimate there, scaled to these runs.
-Neither is taken yet, and the budget is not met.
+The runs add up to 4990 s against 6228 s, 20 % less.
+
+The timed ``.ci/run`` on a clean clone of commit ``57bf157``, whose code is
+that of ``b6f45c4`` with the characterisation's tests added, ran with
+nothing else on the machine. It ended with SIGNOFF PASS after 2684 s,
+44.7 minutes, with 916 tests passed and one listed miss, a spec check of
+2514 s and figures equal to those of the run of ``b6f45c4`` to every
+digit. Its runs took 29 s a run for conv, 14 s for idle, 315 s for
+compression, 216 s for twotone and 11 s for match, 4679 s in all. That is
+within the 45 minutes that we budget, by 0.3 minutes, so the runs beside
+the run of ``b6f45c4`` cost it about 3 minutes. The levers of the section
+Budget left below, the compression bench's LO-alone transient over a
+5 ns record and the two-tone bench's two levels in one transient, would
+save about 2 minutes each by the estimate there. Neither is taken yet, and
+the noise bench of a later issue will need one of them.
 
 Spec stage
 ----------

@@ -33,16 +33,15 @@ while they stand. No release is cut while the list holds a row.
 | `make design` | builds the views from the sizes: the netlist `cells/mixer_core.spice` and the layout `build/layout/mixer_core.gds`, and the range cells of the drawable rule under `build/mixer_range_*/` (`make build` is the same) | 11 s |
 | `make process` | `bin/gonmix characterise -j 2` into `build/process/`, then a diff against the committed process file | 6 s |
 | `make test` | the Tcl unit tests, `tclsh tests/all.tcl`, whose last line is `N passed, N failed` | 85 s |
-| `make signoff` | `signoff run signoff/mixer.toml` on the views as built | 45 min |
-| `make check` | exactly what CI runs: the build, `make process`, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 48 min |
+| `make signoff` | `signoff run signoff/mixer.toml` on the views as built | 43 min |
+| `make check` | exactly what CI runs: the build, `make process`, the unit tests, the whole `signoff run signoff/mixer.toml`, then `signoff/pending` | 45 min |
 | `make reference` | outside CI: conv, idle, compression, twotone and match at every corner, and conv and idle at two mismatch samples, as they stand and at the reference's step, method and record, each figure beside the other within its bound (see the CI budget) | 51 min with `JOBS=6` on 6 cores |
 | `make view SIZES=FILE CELL=NAME FOLDER=FOLDER` | one cell's netlist and layout from a sizes file, in `FOLDER/NAME.spice` and `FOLDER/NAME.gds`, as `make design` draws the core and each range cell | 3 s |
 | `make clean` | removes `build/` | |
 
 CI runs `.ci/run`, which installs what is missing, runs with an empty HOME and
 calls `make check`. The times of `make check` and `make signoff` come from
-the timed `.ci/run` of commit `b6f45c4`, with no other sign-off run beside
-it, those of the build and the tests from the timed `.ci/run` of commit
+the timed `.ci/run` of commit `57bf157`, with no other run beside it, those of the build and the tests from the timed `.ci/run` of commit
 `d1e27e6`, and the time of `make reference` from `make reference JOBS=6` on
 commit `3a1b1de`, all in the document titled "CI budget". The time of `make
 process` is that of one run on two cores of the tree that added it.
