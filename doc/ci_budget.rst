@@ -745,8 +745,9 @@ and the reference run does too for every bench.
 Budget left
 -----------
 
-The timed run took 38.8 minutes of the 45 that we budget, so 6.2 minutes
-are left. The transient match bench added 84 s of runs, about 0.7 minutes
+Before the wire resistance, the timed run of commit ``d1e27e6`` took 38.8
+minutes of the 45 that we budget, so 6.2 minutes were left. The timed run
+of commit ``57bf157`` (section Tail of 17 fingers) leaves 0.3 minutes. The transient match bench added 84 s of runs, about 0.7 minutes
 on two cores. The run before, of commit ``5f20d3c``, took 42.3 minutes
 while six reference runs shared the machine, so most of the difference
 between the two is the load beside them and not the benches. The noise
