@@ -18,7 +18,8 @@ at each process and at -40, 27 and 125 C, adding any other temperature
 that a locked corner takes. That is three processes at three temperatures
 and six decks, 54 runs of ngspice on one thread each, in parallel up to
 the count given with ``-j``, each in a folder of its own under
-``build/characterise/``. The whole set takes about 6 s on two cores. A
+``build/characterise/``. The whole set took 6 s on two cores in ``make
+process`` on commit ``a420307``. A
 run whose log holds an error line stops the command with the deck and
 that line, and no file is written.
 
@@ -59,7 +60,9 @@ coefficients come from the three temperatures at each process.
 Figures
 -------
 
-The figures at tt and 27 C, from the committed file.
+The figures at tt and 27 C, from the committed file, which ``bin/gonmix
+characterise -j 2`` wrote on commit ``a420307`` and ``make process`` wrote
+again unchanged in the timed ``.ci/run`` of commit ``57bf157``.
 
 .. list-table:: npn13G2 at tt and 27 C
    :header-rows: 1

@@ -906,5 +906,28 @@ test characterise-command-no-pdk-root {the command without PDK_ROOT is refused} 
     list $code $output
 } -result {1 {gonmix characterise: PDK_ROOT is not set}}
 
+test characterise-ac-two-rows {an AC file of two rows is refused} -body {
+    set folder [scratch ac_rows]
+    synthetic_ac $folder 2
+    set path [file join $folder ac1_2.dat]
+    set lines [split [string trimright [read_text $path] \n] \n]
+    set channel [open $path w]
+    puts $channel [join [lappend lines [lindex $lines end]] \n]
+    close $channel
+    string match "*ac1_2.dat: 2 rows, not one" [lindex [refusal {::gonmix::characterise::ac $folder}] 1]
+} -result 1
+
+test characterise-rppd-two-rows {an rppd table of two rows is refused} -body {
+    set folder [scratch rppd_rows]
+    set columns [dict create v-sweep {0.1 0.2}]
+    foreach w {0.5 1 2 4} {
+        foreach l {1 2 4 8} {
+            dict set columns w[string map {. p} $w]_l$l {600 600}
+        }
+    }
+    write_table $folder rppd.dat $columns
+    lindex [refusal {::gonmix::characterise::rppd $folder}] 1
+} -result {rppd.dat: 2 rows, not one}
+
 file delete -force $scratch_root
 cleanupTests

@@ -3,7 +3,7 @@ package require json
 package provide gonmix::characterise 0.1
 
 namespace eval ::gonmix::characterise {
-    namespace export corners plan run figures write
+    namespace export corners plan run figures characterise
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -60,7 +60,6 @@ namespace eval ::gonmix::characterise {
             lambda_vds_v {0.8 1.0 1.2}
         }
     }
-    variable per_emitter {reference_current_a re_base_current_a}
 }
 
 proc ::gonmix::characterise::fail {message} {
@@ -260,7 +259,7 @@ proc ::gonmix::characterise::run {runs jobs pdk_root {report puts}} {
     if {[auto_execok ngspice] eq ""} {
         fail "ngspice is not on PATH"
     }
-    set state [dict create waiting $runs running 0 done 0 planned [llength $runs] failure "" finished 0]
+    set state [dict create waiting $runs running 0 done 0 planned [llength $runs] failure ""]
     set here [pwd]
     try {
         while 1 {
@@ -408,7 +407,6 @@ proc ::gonmix::characterise::gummel {folder temperature} {
     set figures {}
     foreach nx $emitters {
         set collector [values $table ic$nx]
-        set base [values $table ib$nx]
         set xs {}
         set ys {}
         foreach v $vbe i $collector {
@@ -471,7 +469,7 @@ proc ::gonmix::characterise::admittances {folder frequency_name} {
         fail "$folder: [llength $paths] files ${frequency_name}_*.dat, where the sweep writes one for each V_BE"
     }
     foreach path $paths {
-        set row [::gonmix::dft::read_waveform $path frequency]
+        set row [table $folder [file tail $path] frequency]
         if {[llength [dict get $row frequency]] != 1} {
             fail "$path: [llength [dict get $row frequency]] rows, not one"
         }
@@ -496,9 +494,8 @@ proc ::gonmix::characterise::row_value {row name} {
 proc ::gonmix::characterise::ac {folder} {
     variable emitters
     set bias [table $folder ac_bias.dat v-sweep]
-    if {[catch {admittances $folder ac1} low] || [catch {admittances $folder ac40} high]} {
-        fail [expr {[info exists high] ? $high : $low}]
-    }
+    set low [admittances $folder ac1]
+    set high [admittances $folder ac40]
     if {[llength $low] != [llength $high]} {
         fail "$folder: [llength $low] files at 1 GHz and [llength $high] at 40 GHz"
     }
