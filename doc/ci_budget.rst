@@ -235,8 +235,9 @@ nothing else on the machine. It ended with SIGNOFF PASS after 2684 s,
 2514 s and figures equal to those of the run of ``b6f45c4`` to every
 digit. Its runs took 29 s a run for conv, 14 s for idle, 315 s for
 compression, 216 s for twotone and 11 s for match, 4679 s in all. That is
-within the 45 minutes that we budget, by 0.3 minutes, so the runs beside
-the run of ``b6f45c4`` cost it about 3 minutes. The levers of the section
+within the 45 minutes that we budget, by 0.3 minutes. The run of
+``b6f45c4`` took 167 s more, which we put down to the runs beside it
+without having measured their share. The levers of the section
 Budget left below, the compression bench's LO-alone transient over a
 5 ns record and the two-tone bench's two levels in one transient, would
 save about 2 minutes each by the estimate there. Neither is taken yet, and
