@@ -99,7 +99,17 @@ and which would give 437.6 ohm for the load.
    * - ifp, ifn
      - IF output
    * - ibias
-     - 100 uA reference current in
+     - 100 uA reference current in, present whenever the supply is up
+
+The block is specified for a supply that rises from 0 V over 100 us or
+longer, with at most 20 pF of coupling on each RF and LO pin and the
+100 uA reference present from the start and left on while the supply is
+up. A faster rise or a larger coupling can drive the quad's V_CE past the
+1.2 V of the hbt_vce row once the supply is in range, and a reference
+switched off and on by itself does so at every corner but fast_hot. While
+the supply is still under 2.97 V on its way up no row binds, and the
+quad's V_CE then comes close to the 1.4 V minimum BVCEO at the cold
+corners. Power-up and reference below gives the figures.
 
 Layout
 ------
@@ -993,3 +1003,76 @@ fingers. A tail of 12 fingers, tried the same way, kept 0.05 V and only
 it. A reference of slightly less width would give back the tail's 2.1 %
 of current. We have not tried it, and the search of a later issue will
 size it.
+
+Power-up and reference
+----------------------
+
+Every bench of the sign-off starts from the operating point at full
+supply. The power-up study ``doc/runs/power_up.spice`` instead starts the
+extracted core from 0 V, with no signal on the RF and LO pins, each held to
+ground by 50 ohm through its coupling capacitor, the 2 kohm and 150 fF IF
+load, and the 100 uA reference drawn from vdd with a compliance of 0.3 V
+so that it follows the supply. It reads the highest V_CE of any npn13G2
+once vdd has reached 2.97 V and the highest before. In the reference case
+the supply is steady and the reference is switched off for 10 ns and back
+on, with 0.2 ns edges.
+
+The table comes from ``signoff sim doc/runs/power_up.toml power_up
+--samples 0 --at vdd=2.97,3.63`` on commit ``d8a985d``, 14 runs at the
+seven corners and both supply ends. Each cell gives the highest figure of
+the 14 runs, which is always slow_cold at 3.63 V, except the one marked,
+and how many of the 14 runs exceed 1.2 V.
+
+.. list-table:: Highest V_CE of any npn13G2, 14 runs
+   :header-rows: 1
+
+   * - case
+     - rise
+     - coupling a pin
+     - once in range
+     - while rising
+   * - specified
+     - 100 us
+     - 20 pF
+     - 0.791 V, none over 1.2 V
+     - 1.383 V, 8 over 1.2 V
+   * - slow rise
+     - 1 ms
+     - 20 pF
+     - 0.763 V, none over 1.2 V
+     - 1.358 V, 8 over 1.2 V
+   * - fast rise
+     - 100 ns
+     - 1 pF
+     - 2.383 V, 14 over 1.2 V
+     - 2.146 V, 14 over 1.2 V
+   * - large coupling
+     - 100 us
+     - 1 nF
+     - 2.366 V, 14 over 1.2 V
+     - 2.092 V at fast_cold, 14 over 1.2 V
+   * - reference switched
+     - steady
+     - 20 pF
+     - 1.461 V, 12 over 1.2 V
+     -
+
+Under the specified conditions the quad stays at 0.79 V or less once the
+supply is in range, 0.41 V under the hbt_vce row. While the supply rises
+the quad's bases hang from vdd through the 10 kohm LO replica chain and the
+pair's bases through 20 kohm, while the IF outputs follow vdd through the
+loads at once. Until the pair conducts, the quad stands at the chain's drop
+plus a V_BE, 1.383 V at slow_cold, 0.017 V under the minimum BVCEO. At
+fast_hot the same figure is 1.02 V. Any capacitance at the RF and LO pins
+must be charged through the chains, which holds the bases back further,
+in proportion to the coupling times the supply's slew. Switching the
+reference moves the chain's drop of 0.5 V against a tail current that
+follows with its own delay. Of the 14 runs of the reference case only the
+two at fast_hot stay under 1.2 V, at 1.099 V and 1.108 V.
+
+A DC sweep of the supply in the same deck gives 1.355 V below 2.97 V and
+0.760 V above at slow_cold, against 1.358 V and 0.763 V from the 1 ms rise,
+so the slowest rise reads the circuit's static figure. The schematic gives
+1.353 V in the DC sweep at slow_cold and 2.97 V (``--schematic --corner
+slow_cold`` of the same command), so the figure while rising is the
+circuit's and not the layout's.
