@@ -35,12 +35,12 @@ cloadn ifn 0 {cload}
 
 .option method=trap klu
 
-* Cases and figures
-* in_range is the highest V_CE of any npn13G2 once vdd has reached 2.97 V,
-* and ramp the highest before, each with the device that holds it. The
+* Cases
+* Each case writes the supply and every npn13G2's V_CE at ngspice's own
+* points to power_up_CASE.dat, which doc/runs/power_up.tcl reads. The
 * last case sweeps the supply in DC, with the reference steady.
 .control
-save v(vdd) v(ifp) v(ifn) v(lop) v(lon) v(rfp) v(rfn) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
+save v(vdd) v(ifp) v(ifn) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
 alterparam ramp = 0
 reset
 op
@@ -77,35 +77,16 @@ foreach case specified fast_rise large_coupling slow_rise reference_off dc_sweep
     end
     tran $&step $&stop
   end
-  let in_range = v(vdd) ge 2.9699
+  let supply = v(vdd)
   let q1 = v(xdut.c1) - v(xdut.e1)
   let q2 = v(xdut.c2) - v(xdut.e2)
   let q3 = v(ifp) - v(xdut.c1)
   let q4 = v(ifn) - v(xdut.c1)
   let q5 = v(ifn) - v(xdut.c2)
   let q6 = v(ifp) - v(xdut.c2)
-  let best_range = -1
-  let best_ramp = -1
-  set device_range = none
-  set device_ramp = none
-  foreach device q1 q2 q3 q4 q5 q6
-    let after = vecmax({$device} * in_range - 10 * (1 - in_range))
-    let before = vecmax({$device} * (1 - in_range) - 10 * in_range)
-    if after > best_range
-      let best_range = after
-      set device_range = $device
-    end
-    if before > best_ramp
-      let best_ramp = before
-      set device_ramp = $device
-    end
-  end
-  echo "{$case}_in_range_v = $&best_range"
-  echo "note: {$case}_in_range_v in $device_range"
-  if ramp = 1
-    echo "{$case}_ramp_v = $&best_ramp"
-    echo "note: {$case}_ramp_v in $device_ramp"
-  end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata power_up_{$case}.dat supply q1 q2 q3 q4 q5 q6
   destroy $curplot
   let index = index + 1
 end
