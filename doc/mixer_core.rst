@@ -1012,13 +1012,14 @@ supply. The power-up study ``doc/runs/power_up.spice`` instead starts the
 extracted core from 0 V, with no signal on the RF and LO pins, each held to
 ground by 50 ohm through its coupling capacitor, the 2 kohm and 150 fF IF
 load, and the 100 uA reference drawn from vdd with a compliance of 0.3 V
-so that it follows the supply. It reads the highest V_CE of any npn13G2
-once vdd has reached 2.97 V and the highest before. In the reference case
+so that it follows the supply. Its post script ``doc/runs/power_up.tcl``
+reads the highest V_CE of any npn13G2 once vdd has reached 2.97 V and the
+highest before, at ngspice's own time points. In the reference case
 the supply is steady and the reference is switched off for 10 ns and back
 on, with 0.2 ns edges.
 
 The table comes from ``signoff sim doc/runs/power_up.toml power_up
---samples 0 --at vdd=2.97,3.63`` on commit ``d8a985d``, 14 runs at the
+--samples 0 --at vdd=2.97,3.63`` on commit ``ab4acda``, 14 runs at the
 seven corners and both supply ends. Each cell gives the highest figure of
 the 14 runs, which is always slow_cold at 3.63 V, except the one marked,
 and how many of the 14 runs exceed 1.2 V.
